@@ -1,8 +1,12 @@
 # The main job's report: spec, conditions and every stage's summary, in flow order.
-REPORT_PARTS := $(BUILD)/analysis/thesis_check.md $(BUILD)/analysis/sizing.md \
-                $(BUILD)/analysis/elliptic.md $(BUILD)/analysis/rc_spread.md
+# in flow order; recursive (=) and second expansion because the later stages' fragments (sim.mk,
+# ibias.mk, tune.mk) define their parts' names after this file is read
+REPORT_PARTS = $(BUILD)/analysis/thesis_check.md $(BUILD)/analysis/sizing.md \
+               $(BUILD)/analysis/elliptic.md $(BUILD)/analysis/rc_spread.md \
+               $(SIM_DIR)/spec_report.md $(IBIAS_MD) $(TUNE_DIR)/tune_report.md
 
 ## report     build/report.md (the main job: runs every stage it needs)
 report: $(BUILD)/report.md
-$(BUILD)/report.md: check spec-check $(REPORT_PARTS) tcl/report.tcl spec/sky130.tsv spec/conditions.tsv
+.SECONDEXPANSION:
+$(BUILD)/report.md: check spec-check $$(REPORT_PARTS) tcl/report.tcl spec/sky130.tsv spec/conditions.tsv
 	@tclsh tcl/report.tcl $@ spec/sky130.tsv spec/conditions.tsv $(REPORT_PARTS)

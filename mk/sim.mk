@@ -40,7 +40,9 @@ endef
 sim_targets = $(foreach c,$(2),$(1)/$(c)/gm_lock.tsv $(1)/$(c)/bench.stamp)
 $(eval $(call sim_rules,$(SIM_DIR),,))
 $(eval $(call sim_rules,$(SIM_SHORT),-short,))
-$(foreach f,$(SIM_FAULTS),$(eval $(call sim_rules,$(BUILD)/sky130_fault_$(f),-short -gmcell tests/cases/gm_unit_$(f).spice,tests/cases/gm_unit_$(f).spice)))
+# a faulty cell runs at the good cell's lock rail of the same corner (-lockfrom): the tuning loop
+# locks its replica, not the faulty cell
+$(foreach f,$(SIM_FAULTS),$(eval $(call sim_rules,$(BUILD)/sky130_fault_$(f),-short -gmcell tests/cases/gm_unit_$(f).spice -lockfrom $(SIM_SHORT),tests/cases/gm_unit_$(f).spice $(SIM_SHORT)/%/gm_lock.tsv)))
 
 ## sim        one corner: make sim CORNER=tt_27_1v80 (section_temp_supply)
 sim:
@@ -82,3 +84,8 @@ test-sim_fault: $(foreach f,$(SIM_FAULTS),$(call sim_targets,$(BUILD)/sky130_fau
 	$(call run_test,sim_fault,tclsh tests/sim/test_planted_fault.tcl $(SIM_SHORT) $(BUILD) "$(SIM_CI)")
 test-sim_checker: $(SIM_SPEC) $(SIM_TCL)
 	$(call run_test,sim_checker,tclsh tests/sim/test_check_spec.tcl)
+
+# main-job report part: the spec table of all corners (failing rows are shown, the file must exist)
+$(SIM_DIR)/spec_report.md: $(call sim_targets,$(SIM_DIR),$(SIM_CORNERS)) $(SIM_SPEC)
+	@$(SIM_CHECK) -dir $(SIM_DIR) -corners all -md $@ > /dev/null || true
+	@test -s $@ || { echo "ERROR: $@ not written"; exit 1; }

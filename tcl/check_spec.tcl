@@ -95,8 +95,8 @@ set dropout [expr {$vsmin - $vlmax}]
 set pend_tune  "needs tune_loop"
 set pend_filt  "needs the filter"
 set rowmap [dict create \
-    gm_locked         [list fig gm_lock how pending note "ideal-lock emulation, pending tune_loop"] \
-    gm_R_track        [list how pending note "$pend_tune (R/C sections)"] \
+    gm_locked         [list fig gm_lock how pending note "held by tcl/check_tune.tcl (make tune): real tune_loop; here the ideal-lock emulation"] \
+    gm_R_track        [list how pending note "held by tcl/check_tune.tcl (make tune, R/C sections)"] \
     gm_untuned_spread [list fig gm_untuned how report xf spread note "fixed rail = $typ lock rail; % from $typ"] \
     i_unit            [list fig i_unit how check] \
     gm_f3db           [list fig gm_f3db how check] \
@@ -117,6 +117,9 @@ set rowmap [dict create \
 set extra [list \
     [list vl_lock "lock rail (local rail at gm = 250 uA/V)" V max "[format %.2f $vlmax] at [format %.2f $vsmin] V" vsup "" \
          [list fig vl_lock how check note "limit VDD - dropout; [format %.2f $vlmax] V at [format %.2f $vsmin] V (conditions vdd_local_max)"]] \
+    [list gm_rail "gm at the rail in force (own lock; a planted fault: the good cell's lock)" uA/V range "(gm_locked)" "(gm_locked)" "" \
+         [list fig gm_lf how check note "gm_locked limits; in the planted-fault runs the cell sits on the good cell's lock rail"]] \
+    [list f3db_in_sweep "-3 dB point inside the 20 GHz sweep (0: gm_f3db is the lower bound 20)" - report - report "" [list fig f3db_in_sweep how report]] \
     [list gm_cm "CM transconductance per output" uA/V report - report "" [list fig gm_cm how report note "1 MHz"]] \
     [list hd2 "HD2 of i(outp)" dBc report - report "" [list fig hd2 how report]] \
     [list i_replica "CM replica current from the local rail" uA report - report "" [list fig i_replica how report note "one per filter"]] \
@@ -142,6 +145,10 @@ foreach r [read_tsv [dict get $opt -spec] 8] {
 }
 foreach e $extra {
     lassign $e id par unit sense brief limit - m
+    # gm_rail is held to the gm_locked limit of the spec table, not to a number of its own
+    if {$id eq "gm_rail"} {
+        foreach r $rows { if {[lindex $r 0] eq "gm_locked"} { set limit [lindex $r 5]; set brief [lindex $r 4] } }
+    }
     lappend rows [list $id $par $unit $sense $brief $limit $m]
 }
 

@@ -9,7 +9,11 @@
 #   stage validate : only check the corner name and options
 # -short: the CI form (coarser lock search, coarser AC and transient steps).
 # -gmcell FILE: a different gm_unit netlist (the planted-fault tests).
-# usage: corner.tcl CORNER OUTDIR ?-stage lock|rest|all|validate? ?-short? ?-gmcell F? ?-cmcell F? ?-fixedrail V|F?
+# -lockfrom DIR: no rail search; the cell runs at the vl_lock of DIR/<corner>/gm_lock.tsv (the good
+#   cell's lock at the same corner).
+#   In the filter the tuning loop locks its replica cell and every cell on a rail takes that
+#   rail, so a faulty cell is measured at the good cell's lock rail, not at its own.
+# usage: corner.tcl CORNER OUTDIR ?-stage lock|rest|all|validate? ?-short? ?-gmcell F? ?-cmcell F? ?-fixedrail V|F? ?-lockfrom DIR?
 source [file join [file dirname [info script]] lib spice.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 # one thread per ngspice: corners run as parallel processes (make -j), which is faster
@@ -20,13 +24,13 @@ if {[llength $argv] < 2} {
 lassign $argv corner outdir
 lassign [spice::parse_corner $corner] sec temp vsup
 set opt [dict create -stage all -short 0 -gmcell [file join $root cells sky130 gm_unit.spice] \
-             -cmcell [file join $root cells sky130 cm_replica.spice] -fixedrail ""]
+             -cmcell [file join $root cells sky130 cm_replica.spice] -fixedrail "" -lockfrom ""]
 set rest [lrange $argv 2 end]
 while {[llength $rest]} {
     set rest [lassign $rest k]
     switch -- $k {
         -short { dict set opt -short 1 }
-        -stage - -gmcell - -cmcell - -fixedrail {
+        -stage - -gmcell - -cmcell - -fixedrail - -lockfrom {
             if {![llength $rest]} { spice::die "option $k needs a value" }
             set rest [lassign $rest v]; dict set opt $k $v
         }
@@ -71,7 +75,14 @@ proc bench {name subs expected} {
 }
 
 puts "corner $corner ($sec, $temp C, $vsup V)[expr {$short ? { short form} : {}}]: stage $stage"
-if {$stage in {lock all}} {
+if {$stage in {lock all} && [dict get $opt -lockfrom] ne ""} {
+    set lf [file join [dict get $opt -lockfrom] $corner gm_lock.tsv]
+    set lock [spice::read_results $lf {vl_lock gm_lock}]
+    set f [open [file join $outdir gm_lock.tsv] w]
+    puts $f "vl_lock [dict get $lock vl_lock]\ngm_lock [dict get $lock gm_lock]"
+    close $f
+    puts "  gm_lock     rail taken from $lf: vl_lock=[dict get $lock vl_lock]"
+} elseif {$stage in {lock all}} {
     # coarse sweep up to 2.0 V so that a lock above the reachable rail is still reported (and then
     # fails the headroom row) rather than lost; the fine sweep interpolates within FINE.
     set lsubs [dict create VMIN 0.60 VMAX 2.00 GMT 250e-6 \
@@ -91,7 +102,7 @@ if {$stage in {rest all}} {
     bench gm_iunit   $s {i_unit i_replica i_aux i_out0 vcmg vcmc}
     bench gm_hd3     [dict merge $s [dict create IV [file join $outdir iout_vid.dat] \
                           TSTEP [expr {$short ? "2n" : "0.5n"}] NPER [expr {$short ? 2 : 4}]]] {hd3 hd2 gm_dc0}
-    bench gm_ac      [dict merge $s [dict create PPD [expr {$short ? 10 : 40}]]] {gm_lf gm_f3db gm_peak}
+    bench gm_ac      [dict merge $s [dict create PPD [expr {$short ? 10 : 40}]]] {gm_lf gm_f3db gm_peak f3db_in_sweep}
     bench gm_cmrr    $s {cmrr gm_dm gm_cm}
     bench gm_cmerr   $s {cm_err vod}
     bench gm_untuned [dict create VRAIL $fr] {gm_untuned vl_fixed}

@@ -48,7 +48,9 @@ dc Vl @VMIN@ @VMAX@ @VSTEP@
 let gmr = (dc1.vop#branch - dc2.vop#branch)/0.01
 let iur = (dc1.vlu#branch + dc2.vlu#branch)/2
 wrdata rail.dat gmr iur
-meas dc vlock when gmr=@GMT@ rise=1
+* last crossing: at the lowest rails the sweep has one-point gm glitches (0.66 V at fs/27 C,
+* where the CM-ground finder is not yet biased), and gm rises monotonically above them
+meas dc vlock when gmr=@GMT@ cross=last
 set vlk = "$&vlock"
 alter Vl dc = $vlk
 * --- 2. bias point at the lock rail, vid = 0

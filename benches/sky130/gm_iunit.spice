@@ -26,7 +26,7 @@ let ia = -i(Vdd)*1e6
 let i0 = i(Vop)*1e6
 let vg = v(vcmg)
 let vc = v(vcmc)
-let inin = abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
+let inin = abs(@m.xdut.xm2.msky130_fd_pr__nfet_03v3_nvt[id])*1e6
 let ipin = abs(@m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 echo "i_unit $&iu" > @OUT@
 echo "i_replica $&ir" >> @OUT@

@@ -104,3 +104,11 @@ input NMOS M2/M6 carries only pA: the cell works as a PMOS input between two dio
 NMOS/PMOS square-law cancellation. The probe's good HD3 comes from that degeneration, but the
 per-output CMRR is 5.5..13 dB and the half-width-NMOS planted fault is inert. The sizing (offset,
 input-pair ratio, L) must be revisited in the transconductor issue; the spec limits stay fixed.
+
+Revisited in issue 3 (session 2): the input NMOS is now a native device
+(sky130_fd_pr__nfet_03v3_nvt, W 16 um, L 0.6 um), which takes most of a threshold out of the
+four-device stack, and the CM ground is the input common mode at which the branch current is
+stationary (two replica half branches at +-0.1 V). Both inputs conduct at every corner; the
+probe-based sizing above (all-lvt, balance - 0.30 V) is superseded by the header of
+cells/sky130/gm_unit.spice. The spec limits did not change; the cm_ground condition did, with
+its reason in spec/conditions.tsv.
