@@ -47,6 +47,7 @@ naming it. Everything generated goes to `build/` (git-ignored).
 | `make corners` / `make check-corners` | all 45 corners in parallel, then the spec check: `build/sky130/spec_report.md` |
 | `make sim-ci` / `make corners-outside` | the CI corners (short form); -40 and 85 C, reported only |
 | `make ibias` | current reference ibias_ref: DC, start-up, PSRR at all corners: `build/analysis/ibias.md` |
+| `make vcm-gen` | device-level CM ground (vcm_gen) against the ideal bench finder at every corner |
 | `make tune` / `make tune-short` | tuning loop (tune_loop + rail_pass on ibias_ref, a served rail): lock, power-up, loop gain, PSRR at all corners and gm*R at the R/C sections: `build/sky130_tune/tune_report.txt` |
 | `make va` / `make va-extract` | compile the Verilog-A views; re-extract `veriloga/params/<corner>.tsv` from the transistor cell |
 | `make va-lpf3` / `make va-agree` | behavioural filter figures; behavioural-vs-transistor agreement table |
