@@ -53,6 +53,10 @@ $(SIM_SHORT)/%/vcm_gen.tsv: $(SIM_SHORT)/%/gm_lock.tsv $(VCMGEN_DEPS)
 .PHONY: vcm-gen
 vcm-gen: $(SIM_CORNERS:%=$(SIM_DIR)/%/vcm_gen.tsv)
 	@tclsh tests/tune/test_vcm_gen.tcl $(SIM_DIR) "$(SIM_CORNERS)"
+# planted fault: one offset-resistor unit missing (tests/cases/vcm_gen_offset_asym.spice), at tt
+VCMGEN_FAULTD := $(BUILD)/sky130_vcmgen_fault
+$(VCMGEN_FAULTD)/tt_27_1v80/vcm_gen.tsv: $(SIM_SHORT)/tt_27_1v80/gm_lock.tsv $(VCMGEN_DEPS) tests/cases/vcm_gen_offset_asym.spice
+	@tclsh tcl/vcm_gen_corner.tcl tt_27_1v80 $(SIM_SHORT) $(@D) tests/cases/vcm_gen_offset_asym.spice
 TEST_GROUPS += vcm_gen
-test-vcm_gen: $(SIM_CI:%=$(SIM_SHORT)/%/vcm_gen.tsv)
-	$(call run_test,vcm_gen,tclsh tests/tune/test_vcm_gen.tcl $(SIM_SHORT) "$(SIM_CI)")
+test-vcm_gen: $(SIM_CI:%=$(SIM_SHORT)/%/vcm_gen.tsv) $(VCMGEN_FAULTD)/tt_27_1v80/vcm_gen.tsv
+	$(call run_test,vcm_gen,tclsh tests/tune/test_vcm_gen.tcl $(SIM_SHORT) "$(SIM_CI)" $(VCMGEN_FAULTD))
