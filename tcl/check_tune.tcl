@@ -20,24 +20,18 @@ foreach {k v} $argv {
 set dir [dict get $opt -dir]; set corners [dict get $opt -corners]
 if {$dir eq "" || $corners eq ""} { spice::die "usage: check_tune.tcl -dir DIR -corners \"...\" ?-gmdir DIR? ?-status FILE?" }
 
-proc spec_limit {id} {
+# column COL of the row whose first field is KEY in spec/FILE
+proc lookup {file key col} {
     global root
-    set f [open [file join $root spec sky130.tsv]]
+    set f [open [file join $root spec $file]]
     foreach l [split [read $f] \n] {
         set c [split $l \t]
-        if {[lindex $c 0] eq $id} { close $f; return [lindex $c 5] }
+        if {[lindex $c 0] eq $key} { close $f; return [lindex $c $col] }
     }
-    close $f; spice::die "spec/sky130.tsv has no row '$id'"
+    close $f; spice::die "spec/$file has no row '$key'"
 }
-proc cond {key} {
-    global root
-    set f [open [file join $root spec conditions.tsv]]
-    foreach l [split [read $f] \n] {
-        set c [split $l \t]
-        if {[lindex $c 0] eq $key} { close $f; return [lindex $c 1] }
-    }
-    close $f; spice::die "spec/conditions.tsv has no key '$key'"
-}
+proc spec_limit {id} { lookup sky130.tsv $id 5 }
+proc cond {key} { lookup conditions.tsv $key 1 }
 if {![regexp {^(-?[0-9.]+)\.\.(-?[0-9.]+)$} [spec_limit gm_locked] -> glo ghi]} { spice::die "gm_locked limit is not LO..HI" }
 if {![regexp {^(-?[0-9.]+)\.\.(-?[0-9.]+)$} [spec_limit gm_R_track] -> tlo thi]} { spice::die "gm_R_track limit is not LO..HI" }
 if {![regexp {^([0-9.]+) V} [cond vdd_local_max] -> vlmax]} { spice::die "vdd_local_max is not 'N V'" }

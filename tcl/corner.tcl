@@ -53,25 +53,10 @@ set benchdir [file join $root benches sky130]
 set common [dict create SECTION $sec TEMP $temp VSUP $vsup GMCELL [dict get $opt -gmcell] \
                 CMCELL [dict get $opt -cmcell] ENV [file join $benchdir gm_env.inc]]
 
-# Render, run and validate one bench; returns its result dict.
+# one bench of this corner (tcl/lib/spice.tcl spice::bench)
 proc bench {name subs expected} {
     global outdir benchdir common
-    set out [file join $outdir $name.tsv]
-    file delete -force $out
-    set deck [file join $outdir $name.spice]
-    spice::render [file join $benchdir $name.spice] [dict merge $common $subs [dict create OUT $out]] $deck
-    set t0 [clock milliseconds]
-    spice::run $deck
-    set res [spice::read_results $out $expected]
-    dict for {k v} $res {
-        if {![spice::finite $v]} {
-            file delete -force $out
-            spice::die "$deck: figure '$k' = '$v' is not a finite number"
-        }
-    }
-    puts [format "  %-11s %5.1f s  %s" $name [expr {([clock milliseconds] - $t0)/1000.0}] \
-              [join [lmap {k v} $res {format "%s=%.4g" $k $v}] " "]]
-    return $res
+    return [spice::bench $benchdir $outdir $name $name [dict merge $common $subs] $expected]
 }
 
 puts "corner $corner ($sec, $temp C, $vsup V)[expr {$short ? { short form} : {}}]: stage $stage"

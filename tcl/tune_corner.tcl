@@ -62,19 +62,7 @@ set common [dict create SECTION $sec TEMP $temp VSUP $vsup \
 
 proc bench {name tag subs expected} {
     global outdir benchdir common
-    set out [file join $outdir $tag.tsv]
-    file delete -force $out
-    set deck [file join $outdir $tag.spice]
-    spice::render [file join $benchdir $name.spice] [dict merge $common $subs [dict create OUT $out]] $deck
-    set t0 [clock milliseconds]
-    spice::run $deck
-    set res [spice::read_results $out $expected]
-    dict for {k v} $res {
-        if {![spice::finite $v]} { file delete -force $out; spice::die "$deck: figure '$k' = '$v' is not finite" }
-    }
-    puts [format "  %-16s %5.1f s  %s" $tag [expr {([clock milliseconds] - $t0)/1000.0}] \
-              [join [lmap {k v} $res {format "%s=%.4g" $k $v}] " "]]
-    return $res
+    return [spice::bench $benchdir $outdir $name $tag [dict merge $common $subs] $expected]
 }
 
 puts "tune corner $corner ($sec, $temp C, $vsup V)[expr {$short ? { short form} : {}}]"

@@ -80,3 +80,21 @@ proc spice::parse_corner {name} {
 proc spice::finite {v} {
     expr {[string is double -strict $v] && ![regexp -nocase {nan|inf} $v]}
 }
+
+# Render BENCHDIR/NAME.spice with SUBS (plus OUT) into OUTDIR/TAG.spice, run it, read and validate
+# TAG.tsv (every expected figure present and finite), print one timing line; returns the dict.
+proc spice::bench {benchdir outdir name tag subs expected} {
+    set out [file join $outdir $tag.tsv]
+    file delete -force $out
+    set deck [file join $outdir $tag.spice]
+    spice::render [file join $benchdir $name.spice] [dict merge $subs [dict create OUT $out]] $deck
+    set t0 [clock milliseconds]
+    spice::run $deck
+    set res [spice::read_results $out $expected]
+    dict for {k v} $res {
+        if {![spice::finite $v]} { file delete -force $out; spice::die "$deck: figure '$k' = '$v' is not a finite number" }
+    }
+    puts [format "  %-16s %5.1f s  %s" $tag [expr {([clock milliseconds] - $t0)/1000.0}] \
+              [join [lmap {k v} $res {format "%s=%.4g" $k $v}] " "]]
+    return $res
+}
