@@ -1,6 +1,6 @@
 * agree_gm: the cell benches of the view agreement (tcl/agree.tcl), identical for both views: only
 * the included DUT file differs. It defines
-*   .subckt gm_dut inp inn outp outn vcmc vcm vl gnd
+*   .subckt gm_dut inp inn outp outn vcmc vbs vcm vl vdd gnd
 * wrapping either the transistor gm_unit (which uses vcmc from the replica loop) or the Verilog-A
 * gm_cell (which refers its CM to vcm). The environment is the transistor benches' own
 * (benches/sky130/gm_env.inc): CM ground from the replica branch, replica CM loop, local rail Vl.
@@ -35,16 +35,16 @@ Ecmi cmi0 0 vcmg 0 1
 Vic cmi cmi0 0
 Ep inp cmi id 0 0.5
 En inn cmi id 0 -0.5
-XA inp inn outp outn vcmc vcmg vlu 0 gm_dut
+XA inp inn outp outn vcmc vbs vcmg vlu vddu 0 gm_dut
 Vop outp ocm 0
 Von outn ocm 0
 Voc ocm cmo 0
 * --- bench B (its own rail ammeter, so that bench A's unit current stays its own)
 Vlb vl vlb 0
-XB tn tp tp tn vcmc vcmg vlb 0 gm_dut
+XB tn tp tp tn vcmc vbs vcmg vlb vdd 0 gm_dut
 CB tp tn 0.844p
-XL1 tp tn l1p l1n vcmc vcmg vlb 0 gm_dut
-XL2 tp tn l2p l2n vcmc vcmg vlb 0 gm_dut
+XL1 tp tn l1p l1n vcmc vbs vcmg vlb vdd 0 gm_dut
+XL2 tp tn l2p l2n vcmc vbs vcmg vlb vdd 0 gm_dut
 Vl1p l1p cmo 0
 Vl1n l1n cmo 0
 Vl2p l2p cmo 0

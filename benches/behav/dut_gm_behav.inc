@@ -3,6 +3,6 @@
 * vcmc (the replica loop keeps running in the bench environment for the CM-ground generator).
 * Substituted: CARD (the .model card, by tcl/va_model.tcl)
 @CARD@
-.subckt gm_dut inp inn outp outn vcmc vcm vl gnd
+.subckt gm_dut inp inn outp outn vcmc vbs vcm vl vdd gnd
 N1 inp inn outp outn vcm vl gnd gm_va
 .ends gm_dut

@@ -31,7 +31,7 @@ En inne cmi id 0 -0.5
 * ammeters: i(Vip) is the current the drive delivers into inp
 Vip inpe inp 0
 Vin inne inn 0
-Xdut inp inn outp outn vcmc vlu 0 gm_unit
+Xdut inp inn outp outn vcmc vbs vlu vddu 0 gm_unit
 * outputs held at the buffered CM ground through a differential pair of ammeters/drives (Vop, Von)
 * and a common one (Voc)
 Vop outp ocm 0

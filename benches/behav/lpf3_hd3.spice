@@ -2,8 +2,11 @@
 * through the included DUT file). Fourier of v(outp) - v(outn) over NPER periods after one
 * settling period; the harmonic's phase against the fundamental gives the sign of the net cubic
 * term (tcl/agree.tcl); cm_exc is the largest output-CM deviation from vcm during the run (mV).
+* The block generates vcm (an output pin); the drive references it without loading it; each output
+* carries 20 fF as in lpf3_ac. The transistor view starts from its power-up state (.nodeset in its
+* DUT file).
 * Writes "name value" lines to @OUT@.
-* Substituted: @SECTION@ @TEMP@ @VSUP@ @VCM@ @DUT@ @OSDI@ @OUT@ @VPK@ @TSTEP@ @NPER@
+* Substituted: @SECTION@ @TEMP@ @VSUP@ @DUT@ @OSDI@ @OUT@ @VPK@ @TSTEP@ @NPER@
 .control
 pre_osdi @OSDI@
 .endc
@@ -11,11 +14,12 @@ pre_osdi @OSDI@
 .temp @TEMP@
 .include "@DUT@"
 Vdd vdd 0 @VSUP@
-Vcm vcm 0 @VCM@
 Vid id 0 dc 0 sin(0 @VPK@ 5meg)
 Ep inp vcm id 0 0.5
 En inn vcm id 0 -0.5
 X1 inp inn outp outn vcm vdd 0 lpf3_dut
+Clp outp 0 20f
+Cln outn 0 20f
 .control
 let tend = (1 + @NPER@)/5e6
 set tendv = "$&tend"

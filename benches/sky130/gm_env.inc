@@ -12,6 +12,7 @@ Vlu vl vlu 0
 Vlg vl vlg 0
 Vlc vl vlc 0
 Vdd vdd 0 {vsup}
+Vddu vdd vddu 0
 Ib ibias 0 {ibias}
 * CM ground generator: the input common mode at which the branch current of the cell is least
 * sensitive to the input common mode (dI0/dVcm = 0, the thesis's point where the NMOS and PMOS
@@ -36,4 +37,4 @@ Rbal vbx vbal 1k
 Cbal vbal 0 10p
 Vofs vcmg vbal 0
 Ecmo cmo 0 vcmg 0 1
-Xcm vcmg vcmc vlc vdd ibias 0 cm_replica
+Xcm vcmg vcmc vbs vlc vdd ibias 0 cm_replica

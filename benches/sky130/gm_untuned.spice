@@ -11,7 +11,7 @@
 Vid id 0 0
 Ep inp vcmg id 0 0.5
 En inn vcmg id 0 -0.5
-Xdut inp inn outp outn vcmc vlu 0 gm_unit
+Xdut inp inn outp outn vcmc vbs vlu vddu 0 gm_unit
 Vop outp cmo 0
 Von outn cmo 0
 .control

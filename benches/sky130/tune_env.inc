@@ -20,7 +20,7 @@ Xpr vddb vg vlr 0 rail_pass
 * served rail: rail_pass_served is a copy of rail_pass (or of a planted fault) that the runner
 * renames, so that the loop's own rail keeps the real cell
 Xps vdd vg vls 0 rail_pass_served
-Xcs vcm vcmc_s vls vdd ics 0 cm_replica
+Xcs vcm vcmc_s vbs_s vls vdd ics 0 cm_replica
 Ecmo cmo 0 vcm 0 1
 Irm 0 rm 10u
 Xrm rm 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=5.1

@@ -24,7 +24,7 @@ Vbrk vgx vg 0
 Vid id 0 dc 0.15 ac 0
 Ep inp vcm id 0 0.5
 En inn vcm id 0 -0.5
-Xs inp inn outp outn vcmc_s vls 0 gm_unit
+Xs inp inn outp outn vcmc_s vbs_s vls vdd 0 gm_unit
 Vop outp cmo 0
 Von outn cmo 0
 .control

@@ -20,7 +20,7 @@
 .include "@BTCELL@"
 .include "@ENV@"
 Vbrk vgx vg 0
-Xs vcm vcm outp outn vcmc_s vls 0 gm_unit
+Xs vcm vcm outp outn vcmc_s vbs_s vls vdd 0 gm_unit
 Vop outp cmo 0
 Von outn cmo 0
 .control

@@ -1,20 +1,25 @@
 * cm_replica: replica common-mode loop of the transconductor (thesis Fig 11, right half).
 *
-* Pins: vcmg vcmc vl vdd ibias gnd
+* Pins: vcmg vcmc vbs vl vdd ibias gnd
 *   vcmg   CM ground (input: the level the outputs must sit at)
 *   vcmc   CM control net (output): gates of M11/M12 in every gm_unit served, and of N10 here
+*   vbs    source bias (output): gate of the static part MSp/MSn of every served cell's output
+*          sources (2 fingers: 0.5 I0 of the replica, whose inputs sit at the CM ground)
 *   vl     local rail, the same rail as the gm_unit(s) it serves
-*   vdd    outer 1.8 V rail, for the auxiliary amplifier only
+*   vdd    outer 1.8 V rail: the auxiliary amplifier, the source-bias branch and NPo
 *   ibias  tail bias: the bias block sinks the amplifier's tail current (10 uA nominal) out of
 *          this pin through the diode Nb; the tail N9 mirrors it 1:1
 *   gnd    ground
 *
-* Replica half cell at 1/2 scale with the same finger widths as gm_unit (half the fingers: native
-* input 1 um x8, NMOS diode/mirror 0.875 um x4, PMOS 8.4 um x8), inputs on the CM ground: N1 PMOS diode, N2/N3 input
-* pair, N4 NMOS diode, N1o the 1.125x PMOS output mirror (9 fingers), N8o the 1x NMOS output
-* mirror, N10 the CM device (1 finger; M11/M12 in the cell are 2 fingers = 2x N10, the replica
-* ratio). Half scale, not a quarter, because the 1.125x mirror is 18 fingers in the cell: 4.5
-* fingers would not scale exactly. The replica's output node vs (drains of N1o, N8o, N10) sits at
+* Replica: one half of gm_unit at full size (same devices and fingers: PMOS diode N1, native N2 and
+* PMOS N3 inputs, NMOS diode N4), inputs on the CM ground, carrying the branch current I0, and one
+* full output of gm_unit: N8o (22 fingers, 2.75 I0), NPo (13 fingers of 1.5 um: the cell's MPp and
+* MSp together) fed from the diode Pd (2 fingers) by N4c, a 4-finger copy of N4, exactly as gm_unit
+* feeds MPd from M4c/M8c (so 3.25 I0; Pd's gate vbs is the pin that biases the cells' MSp/MSn),
+* N10 the CM device (= M11) and the output CM conductance pair (both gates at vs here). Full size
+* because every copy must be structurally the cell's: with a half-size core and its copies at other
+* finger counts the copies' DIBL (drains at vbp, diodes at v2) differed from the cell's by 1.5..2.5 %,
+* 2..4 uA at ff/70 C. The replica's output node vs (drains of NPo, N8o, N10) sits at
 * the cell output's operating point; the loop drives vcmc until vs = vcmg, and then every gm_unit
 * with its inputs at vcmg on the same rail balances its outputs at vcmg too. Nothing here touches
 * a cell's signal path: only vcmc, a quiet DC net, is shared (the thesis's point).
@@ -30,15 +35,21 @@
 * Stability: vcmc carries the gates of N10 and of M11/M12 of every cell served plus Cc, the
 * dominant pole; vs is the faster node. Cc (MIM 10x10 um, about 0.2 pF) keeps the loop damped
 * even when the replica serves a single cell.
-.subckt cm_replica vcmg vcmc vl vdd ibias gnd
-* replica half cell, 1/2 of gm_unit
-XN1  r1 r1 vl vl sky130_fd_pr__pfet_01v8_lvt w=67.2 l=0.35 nf=8
-XN2  r1 vcmg r2 gnd sky130_fd_pr__nfet_03v3_nvt w=8 l=0.6 nf=8
-XN3  r2 vcmg r1 r1 sky130_fd_pr__pfet_01v8_lvt w=67.2 l=0.35 nf=8
-XN4  r2 r2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 nf=4
-XN1o vs r1 vl vl sky130_fd_pr__pfet_01v8_lvt w=75.6 l=0.35 nf=9
-XN8o vs r2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 nf=4
-XN10 vs vcmc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 nf=1
+.subckt cm_replica vcmg vcmc vbs vl vdd ibias gnd
+* replica: one half and one output of gm_unit
+XN1  r1 r1 vl vl sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
+XN2  r1 vcmg r2 gnd sky130_fd_pr__nfet_03v3_nvt w=16 l=0.6 nf=16
+XN3  r2 vcmg r1 r1 sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
+XN4  r2 r2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=8
+XN8o vs r2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=19.25 l=0.35 nf=22
+XNPo vs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.5 l=1.5 nf=13
+XN10 vs vcmc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 nf=2
+* an output's common-mode conductance pair (diode and cross both sit at vs here)
+XNcd vs vs gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1
+XNcx vs vs gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1
+* output-source bias vbs: half the replica branch current (N4c, a copy of N4) into the diode Pd
+XN4c vbs r2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 nf=4
+XPd  vbs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 nf=2
 * auxiliary amplifier: tail mirror, PMOS pair, NMOS mirror load
 XNb  ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
 XN9  tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2

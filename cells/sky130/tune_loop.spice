@@ -38,7 +38,7 @@
 * density, no systematic offset) with a PMOS current-source load XA6 (1x the iamp diode). Sign: gm too low ->
 * outp_r falls below outn_r -> x1 rises -> vg falls -> pass current and vlr rise -> gm rises.
 * Static accuracy: the error voltage between outp_r and outn_r is (gm*dV - Io)/gout, with gout the
-* replica's output conductance (about 30 uS), so a 1 % gm error is only 3 mV there; the two stages
+* replica's output conductance with XRo (about 70 uS), so a 1 % gm error is only 1.4 mV there; the two stages
 * (about 60 dB) keep the amplifier's share of it below 1 mV over the vg range.
 * Compensation: Miller capacitor Cc (MIM, 32x32 um, 2 pF) from vg to x1 makes x1 the dominant
 * pole; the rail vlr (rail_pass output, loaded by the replica and its CM loop, with its MIM
@@ -70,8 +70,15 @@ XRn8 vcm itsnk vss sky130_fd_pr__res_xhigh_po_0p69 l=5.1
 * junction on the node removes it. It is reverse biased (about 0.8 V) in operation.
 XDc  it vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * replica transconductor and its CM loop on the replica rail
-Xr   it itsnk iosnk iosrc vcmc_r vlr vss gm_unit
-Xcmr vcm vcmc_r vlr vdd icm vss cm_replica
+Xr   it itsnk iosnk iosrc vcmc_r vbs_r vlr vdd vss gm_unit
+Xcmr vcm vcmc_r vbs_r vlr vdd icm vss cm_replica
+* loop-gain resistor across the replica's outputs (one unit, about 16 kOhm): at lock the outputs
+* are equal (the amplifier nulls their difference), so it carries no current and the lock point is
+* exactly gm = 1/Rt; it only sets the error voltage per unit of gm error. Since #5 the gm_unit's
+* output conductance is 8x lower (output sources on the outer rail), which raised the loop gain by
+* 13..18 dB and the unity-gain frequency to 18 MHz (phase margin -40 deg); this restores the
+* loop gain of the compensation below.
+XRo  iosnk iosrc vss sky130_fd_pr__res_xhigh_po_0p69 l=5.1
 * loop amplifier, stage 1: tail mirror from the iamp sink, PMOS pair, NMOS mirror load
 XAb  iamp iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
 XAt  tail iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 nf=1

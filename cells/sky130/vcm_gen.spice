@@ -16,7 +16,7 @@
 *   ibl   offset current, sunk out of the pin (9.8 uA: an in output of ibias_ref)
 *   iamp  amplifier bias, sunk out of the pin (9.8 uA: an in output of ibias_ref)
 *
-* Finder: two quarter-size replica half branches of gm_unit (PMOS diode, native and PMOS inputs in
+* Finder: two eighth-size replica half branches of gm_unit (PMOS diode, native and PMOS inputs in
 * parallel, NMOS diode), A with its inputs at vhi = vbal + d and B at vlo = vbal - d. The offset d
 * is the offset current times Rd (2 res_xhigh_po_0p69 units of l = 6.5 um in parallel, 10.3 kOhm):
 * 0.10 V at tt. Amplifier 1 (PMOS pair, NMOS mirror load, L = 1 um) drives vbal until the two NMOS
@@ -26,18 +26,18 @@
 * (about 1/gm of the pair) carries only the mismatch of the tuning loop's two test-current copies
 * and the gate leakage of the cells. Cc1, Cc2 (MIM) are the amplifiers' dominant poles.
 .subckt vcm_gen vdd vss vl vg vcm ibh ibl iamp
-* finder branch A (inputs at vhi) and B (inputs at vlo), 1/4 of a gm_unit half
-XA1 a1 a1 vl vl sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 nf=4
-XA2 a1 ibh a2 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 nf=4
-XA3 a2 ibh a1 a1 sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 nf=4
-XA4 a2 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 nf=2
-XB1 b1 b1 vl vl sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 nf=4
-XB2 b1 ibl b2 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 nf=4
-XB3 b2 ibl b1 b1 sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 nf=4
-XB4 b2 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 nf=2
-* the finder's own pass device: rail_pass is 40 um for one gm_unit + one cm_replica (5.3 branch
-* currents from the rail); the two quarter branches draw 0.5 of a branch current: 40*0.5/5.3
-XPf vl vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.35 nf=1
+* finder branch A (inputs at vhi) and B (inputs at vlo), 1/8 of a gm_unit half
+XA1 a1 a1 vl vl sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 nf=2
+XA2 a1 ibh a2 vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.6 nf=2
+XA3 a2 ibh a1 a1 sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 nf=2
+XA4 a2 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 nf=1
+XB1 b1 b1 vl vl sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 nf=2
+XB2 b1 ibl b2 vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.6 nf=2
+XB3 b2 ibl b1 b1 sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 nf=2
+XB4 b2 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 nf=1
+* the finder's own pass device, sized to the finder's share of the replica rail's current at tt
+* (measured: see the closing note of #5), so the replica rail keeps a served rail's load ratio
+XPf vl vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1
 * offset chain: ibh -> vhi -Rd- vbal -Rd- vlo -> ibl
 XRh1 ibh vbal vss sky130_fd_pr__res_xhigh_po_0p69 l=6.5
 XRh2 ibh vbal vss sky130_fd_pr__res_xhigh_po_0p69 l=6.5

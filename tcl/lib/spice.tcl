@@ -41,12 +41,21 @@ proc spice::run {deck} {
     file copy -force $spinit [file join $dir .spiceinit]
     set log [file rootname $deck].log
     set rc [catch {exec sh -c "cd [list $dir] && ngspice -b [list [file tail $deck]] > [list [file tail $log]] 2>&1"} err]
-    set f [open $log]; set text [read $f]; close $f
     if {$rc} { spice::die "ngspice failed on $deck (see $log): $err" }
-    foreach pat {{^Error} {[Tt]imestep too small} {no convergence} {[Ss]ingular matrix} {[Ee]rror on line} {failed}} {
-        if {[regexp -line "^.*$pat.*$" $text line]} { spice::die "$deck: '$line' (see $log)" }
-    }
+    spice::check_log $log
     return $log
+}
+
+# A log of a finished ngspice run: stop on any of its failure lines (ngspice exits 0 after a
+# failed .meas or an unconverged analysis).
+proc spice::check_log {log} {
+    set f [open $log]; set text [read $f]; close $f
+    # a failed first homotopy that the next one completes is a note, not a failure: ngspice still
+    # prints an error line (caught here) when the operating point is not found at all
+    if {[regexp {stepping completed} $text]} { regsub -all -line {^Warning: Dynamic gmin stepping failed$} $text "" text }
+    foreach pat {{^Error} {[Tt]imestep too small} {no convergence} {[Ss]ingular matrix} {[Ee]rror on line} {failed}} {
+        if {[regexp -line "^.*$pat.*$" $text line]} { spice::die "'$line' (see $log)" }
+    }
 }
 
 # Read "name value" lines written by the deck's .control block; every expected name must hold a number.
