@@ -9,6 +9,8 @@
 #                 gm vs input CM offset (kv1..4, exponent of a quartic)
 #   output        differential conductance gox between the outputs
 #   AC            Y21 = gm (1 + s/wz)/(1 + s/wp) + s cf (thesis's p1, z1 pair) and port capacitances
+#   supply        unit current from the local rail (iq0, iqa1, iqa2) and from the outer rail vdd (idd0:
+#                 the output current sources; gm_cell has no vdd pin, lpf3_elliptic draws it)
 # usage: va_extract.tcl CORNER RUNDIR PARAMFILE ?-gmcell F? ?-cmcell F?
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] va_fit.tcl]
@@ -43,7 +45,7 @@ spice::render [file join $root benches behav extract_gm.spice] [dict create SECT
     VSUP $vsup GMCELL [dict get $opt -gmcell] CMCELL [dict get $opt -cmcell] ENV $env_inc OUT $out \
     VMIN 0.60 VMAX 2.00 VSTEP 0.01 GMT $GMT VIDMAX $VIDMAX VCMAX $VCMAX VOMAX $VOMAX FCAP $FCAP FMIN $FMIN FMAX 1e10] $deck
 spice::run $deck
-set m [spice::read_results $out {vl_lock i0p i0n iu0 vcmg vcmc gox cin_dm cin_cm cout_dm cout_cm}]
+set m [spice::read_results $out {vl_lock i0p i0n iu0 idd0 vcmg vcmc gox cin_dm cin_cm cout_dm cout_cm}]
 dict for {k v} $m { if {![spice::finite $v]} { spice::die "$deck: '$k' = '$v' is not finite" } }
 proc fail {msg} { spice::die "$::corner: $msg" }
 set vl0 [dict get $m vl_lock]
@@ -161,7 +163,8 @@ set rows [list \
     cox   $cox F      "capacitance between the outputs" \
     iq0   $iq0 A      "unit current from the local rail at vl0" \
     iqa1  [expr {[lindex $ic 1] / $iq0}] 1/V "iq(VL) = iq0 (1 + iqa1 d + iqa2 d^2)" \
-    iqa2  [expr {[lindex $ic 2] / $iq0}] 1/V2 "second-order rail current coefficient"]
+    iqa2  [expr {[lindex $ic 2] / $iq0}] 1/V2 "second-order rail current coefficient" \
+    idd0  [dict get $m idd0] A "unit current from the outer rail vdd at vl0 (output sources and their bias; lpf3_elliptic only)"]
 foreach {n v u w} $rows { if {![spice::finite $v]} { fail "parameter $n = $v is not finite" } }
 if {abs($gm0 / $GMT - 1) > 0.01} { fail "gm0 [format %.4g $gm0] is not within 1 % of the lock target" }
 file mkdir [file dirname $pfile]

@@ -12,7 +12,8 @@
 *              transconductance, and gm against the input CM: the cross term through which a
 *              common-mode ripple at a filter node mixes into the differential signal)
 *   y21.dat    AC output current per volt of vid, outputs at AC ground (pole/zero pair, feed-through)
-*   @OUT@      "name value" lines: lock rail, bias point, differential output conductance, port
+*   @OUT@      "name value" lines: lock rail, bias point (with the current the unit draws from the
+*              outer rail vdd: its output current sources), differential output conductance, port
 *              capacitances at FCAP
 * Output currents are those delivered by the cell into the outputs: i(Vop) (current entering the
 * ammeter's + pin from outp). The input current delivered by the drive into inp is i(Vip).
@@ -59,12 +60,14 @@ op
 let i0p = i(Vop)
 let i0n = i(Von)
 let iu0 = i(Vlu)
+let idd0 = i(Vddu)
 let vg0 = v(vcmg)
 let vc0 = v(vcmc)
 echo "vl_lock $vlk" > @OUT@
 echo "i0p $&i0p" >> @OUT@
 echo "i0n $&i0n" >> @OUT@
 echo "iu0 $&iu0" >> @OUT@
+echo "idd0 $&idd0" >> @OUT@
 echo "vcmg $&vg0" >> @OUT@
 echo "vcmc $&vc0" >> @OUT@
 * --- 3. large-signal transfer and common-mode characteristics
