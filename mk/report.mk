@@ -3,7 +3,8 @@
 # ibias.mk, tune.mk) define their parts' names after this file is read
 REPORT_PARTS = $(BUILD)/analysis/thesis_check.md $(BUILD)/analysis/sizing.md \
                $(BUILD)/analysis/elliptic.md $(BUILD)/analysis/rc_spread.md \
-               $(SIM_DIR)/spec_report.md $(IBIAS_MD) $(TUNE_DIR)/tune_report.md
+               $(SIM_DIR)/spec_report.md $(IBIAS_MD) $(TUNE_DIR)/tune_report.md \
+               $(CAP_PLAN) $(LPF3_DIR)/lpf3_report.md
 
 ## report     build/report.md (the main job: runs every stage it needs)
 report: $(BUILD)/report.md

@@ -32,19 +32,7 @@ proc drawn {nu wt} { global fit unit; expr {$nu*$unit + [lpf3::mim $fit $wt $wt]
 set c2_drawn_diff [expr {[drawn [dict get $caps NU2] [dict get $caps WT2]] / 2.0}]
 
 # measure the three nodes in parallel
-set jobs {}
-foreach n {1 L 3} {
-    set nenv [file join $outdir lpf3_node_$n.inc]
-    spice::render [file join $lpf3::root benches sky130 lpf3_node_$n.inc] $caps $nenv
-    set deck [file join $outdir lpf3_node_$n.spice]
-    spice::render [file join $lpf3::root benches sky130 lpf3_node.spice] [dict create SECTION tt TEMP 27 VSUP 1.80 \
-        CELLS $cells NODEENV $nenv OUT [file join $outdir lpf3_node_$n.tsv]] $deck
-    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $outdir .spiceinit]
-    lappend jobs [open "|sh -c {cd [list $outdir] && exec ngspice -b [list [file tail $deck]] > lpf3_node_$n.log 2>&1}" r]
-}
-foreach j $jobs { read $j; if {[catch {close $j} e]} { spice::die "ngspice failed on a node bench in $outdir: $e" } }
-foreach n {1 L 3} { spice::check_log [file join $outdir lpf3_node_$n.log] }
-
+set nres [lpf3::node_benches tt_27_1v80 $outdir $cells $netlist]
 set design [dict create 1 [expr {[dict get $fit C1_pF]*1e3}] L [expr {[dict get $fit CL_pF]*1e3}] \
                         3 [expr {[dict get $fit C3_pF]*1e3}]]
 set c2d [expr {[dict get $fit C2_pF]*1e3}]
@@ -61,7 +49,7 @@ proc realise {c} {
     return [list $nu [format %.2f $s]]
 }
 foreach n {1 L 3} {
-    set r [spice::read_results [file join $outdir lpf3_node_$n.tsv] {c_node_f c_node_10 g_node vcm_x vcm}]
+    set r [dict get $nres $n]
     set cnode [expr {[dict get $r c_node_f]*1e15}]
     set mim [expr {[drawn [dict get $caps NU$n] [dict get $caps WT$n]] / 2.0}]
     set c2part [expr {$n eq "L" ? 0.0 : $c2_drawn_diff}]

@@ -93,7 +93,7 @@ set dropout [expr {$vsmin - $vlmax}]
 # ---- spec rows and how each is measured ----------------------------------------------------------
 # fig: the bench figure; how: check | pending | report; xf: transform of the figure before the limit
 set pend_tune  "needs tune_loop"
-set pend_filt  "needs the filter"
+set pend_filt  "held by tcl/check_lpf3.tcl (make lpf3): the filter block"
 set rowmap [dict create \
     gm_locked         [list fig gm_lock how pending note "held by tcl/check_tune.tcl (make tune): real tune_loop; here the ideal-lock emulation"] \
     gm_R_track        [list how pending note "held by tcl/check_tune.tcl (make tune, R/C sections)"] \
@@ -106,12 +106,12 @@ set rowmap [dict create \
     fc                [list how pending note $pend_filt] \
     ripple            [list how pending note $pend_filt] \
     rej_2fc           [list how pending note $pend_filt] \
-    psrr              [list how pending note "$pend_filt and the bias block"] \
+    psrr              [list how pending note "$pend_filt (corners and Monte Carlo)"] \
     noise             [list how pending note $pend_filt] \
     area              [list how pending note "needs the layout"] \
-    agree_passband    [list how pending note "$pend_filt views"] \
-    agree_fc          [list how pending note "$pend_filt views"] \
-    agree_hd3         [list how pending note "$pend_filt views"]]
+    agree_passband    [list how pending note "held by tcl/agree.tcl (make va-agree)"] \
+    agree_fc          [list how pending note "held by tcl/agree.tcl (make va-agree)"] \
+    agree_hd3         [list how pending note "held by tcl/agree.tcl (make va-agree)"]]
 # rows not in the spec table: the lock-rail headroom is held (a limit from conditions.tsv), the
 # others are reported beside it
 set extra [list \
@@ -125,7 +125,8 @@ set extra [list \
     [list i_replica "CM replica current from the local rail" uA report - report "" [list fig i_replica how report note "one per filter"]] \
     [list vcmg "CM ground" V report - report "" [list fig vcmg how report]] \
     [list i_nin "input NMOS M2 current at vid = 0" uA report - report "" [list fig i_nin how report]] \
-    [list i_pin "input PMOS M3 current at vid = 0" uA report - report "" [list fig i_pin how report]]]
+    [list i_pin "input PMOS M3 current at vid = 0" uA report - report "" [list fig i_pin how report]] \
+    [list vn_unit "input-referred noise of one unit, 10 MHz" nV/rtHz report - report "" [list fig vn_unit how report note "the filter's noise row: lpf3"]]]
 
 set rows {}
 foreach r [read_tsv [dict get $opt -spec] 8] {
@@ -153,7 +154,7 @@ foreach e $extra {
 }
 
 # ---- measured figures ------------------------------------------------------------------------------
-set benches {gm_lock gm_iunit gm_hd3 gm_ac gm_cmrr gm_cmerr gm_untuned}
+set benches {gm_lock gm_iunit gm_hd3 gm_ac gm_cmrr gm_cmerr gm_untuned gm_noise}
 set errors {}
 proc read_results {file} {
     set f [open $file]; set res [dict create]; set n 0

@@ -91,5 +91,6 @@ if {$stage in {rest all}} {
     bench gm_cmrr    $s {cmrr gm_dm gm_cm}
     bench gm_cmerr   $s {cm_err vod}
     bench gm_untuned [dict create VRAIL $fr] {gm_untuned vl_fixed}
+    bench gm_noise   $s {vn_unit vn_unit_1m gain_rl}
 }
 puts "corner $corner: ok"

@@ -6,23 +6,27 @@
 #            the operating point (output CM, supply current) and R, C of the section
 #   hd3      benches/behav/lpf3_hd3.spice: 0.3 Vpp differential at 5 MHz
 #   psrr     benches/sky130/lpf3_psrr.spice, noise benches/sky130/lpf3_noise.spice
+#   unit gm  benches/sky130/lpf3_node.spice at nodes 1, L, 3: the four gyrator transconductances
+#            (ga1, ga3 into node L, gb1, gb3 out of it) in situ, each against the gm_locked limits
 # At the R/C sections (ll hh hl lh) only startup and ac run (fc*R*C).
 # Everything lands in OUTDIR/lpf3.tsv ("name value"). The operating point that the later benches
 # solve from the nodeset must be the power-up state: op_dev_cm (mV) and op_dev_idd (%) say how far
 # they are apart (tcl/check_lpf3.tcl holds them).
 # -fault CELL=FILE: a planted-fault copy replaces cells/sky130/CELL.spice (tests/cases).
-# usage: lpf3_corner.tcl CORNER OUTDIR ?-short? ?-fault CELL=FILE ...?
+# -quick: startup and ac only (the planted-fault runs: fc, ripple, CM)
+# usage: lpf3_corner.tcl CORNER OUTDIR ?-short? ?-quick? ?-fault CELL=FILE ...?
 source [file join [file dirname [info script]] lib lpf3.tcl]
 set ::env(OMP_NUM_THREADS) 1
-if {[llength $argv] < 2} { spice::die "usage: lpf3_corner.tcl CORNER OUTDIR ?-short? ?-fault CELL=FILE ...?" }
+if {[llength $argv] < 2} { spice::die "usage: lpf3_corner.tcl CORNER OUTDIR ?-short? ?-quick? ?-fault CELL=FILE ...?" }
 lassign $argv corner outdir
 lassign [lpf3::parse_corner $corner] sec temp vsup rc_only
-set short 0; set faults [dict create]
+set short 0; set quick 0; set faults [dict create]
 set rest [lrange $argv 2 end]
 while {[llength $rest]} {
     set rest [lassign $rest k]
     switch -- $k {
         -short { set short 1 }
+        -quick { set quick 1 }
         -fault {
             set rest [lassign $rest v]
             if {![regexp {^([a-z0-9_]+)=(.+)$} $v -> cell file]} { spice::die "-fault needs CELL=FILE, got '$v'" }
@@ -74,6 +78,18 @@ proc tbench {name expected subs} {
 
 set res [dict create]
 foreach k {vcm vg vlr vl_gi vl_1 vl_L vl_3 i_vdd} { dict set res st_$k [dict get $st $k] }
+if {!$rc_only} {
+    set t0 [clock milliseconds]
+    set lpfnet [expr {[dict exists $faults lpf3_elliptic] ? [dict get $faults lpf3_elliptic] : [file join $root cells sky130 lpf3_elliptic.spice]}]
+    set nb [lpf3::node_benches $corner $outdir $cells $lpfnet [file join $outdir lpf3_nodeset.inc]]
+    foreach n {1 L 3} {
+        set v [dict get $nb $n vcm]
+        if {$v < 0.3 || $v > 1.2} { spice::die "node bench $n at $corner: operating point not physical (vcm $v V)" }
+    }
+    foreach {k n h} {gm_a1 1 gm_h2 gm_a3 3 gm_h2 gm_b1 L gm_h1 gm_b3 L gm_h3} { dict set res $k [dict get $nb $n $h] }
+    puts [format "  unit gm          %5.1f s  ga1=%.2f ga3=%.2f gb1=%.2f gb3=%.2f uA/V" [expr {([clock milliseconds] - $t0)/1000.0}] \
+        [dict get $res gm_a1] [dict get $res gm_a3] [dict get $res gm_b1] [dict get $res gm_b3]]
+}
 # CM error of every ladder node in the power-up state (mV)
 foreach {k p n} {cm_n1 n1p n1n cm_nl nlp nln cm_out outp outn} {
     dict set res $k [expr {(([dict get $st $p] + [dict get $st $n])/2 - [dict get $st vcm])*1e3}]
@@ -84,7 +100,7 @@ set ac [tbench lpf3_ac {fc ripple rej_2fc gain_dc f3db f_notch cm_out i_vdd r_un
 dict for {k v} $ac { dict set res ac_$k $v }
 dict set res op_dev_cm [expr {[dict get $ac cm_out] - [dict get $res cm_out]}]
 dict set res op_dev_idd [expr {100*([dict get $ac i_vdd]/[dict get $st i_vdd] - 1)}]
-if {!$rc_only} {
+if {!$rc_only && !$quick} {
     set hd [tbench lpf3_hd3 {hd3 cm_exc h1_sin h1_cos h3_sin h3_cos} \
         [dict create VPK 0.15 TSTEP [expr {$short ? "0.5n" : "0.2n"}] NPER [expr {$short ? 2 : 4}]]]
     dict for {k v} $hd { dict set res hd_$k $v }

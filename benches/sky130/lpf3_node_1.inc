@@ -3,8 +3,8 @@
 * outputs held), C2 to node 3 (held). Capacitor parameters as in cells/sky130/lpf3_elliptic.spice
 * (the parasitics do not depend on them).
 Xgi vcm vcm xp xn vcm vg icm1 vdd 0 input_gm
-Xi1 xn xp vcm vcm xp xn vcm vg icm2 vdd 0 integrator nu=@NU1@ wt=@WT1@
-XiL xp xn vcm vcm h2p h2n vcm vg icm3 vdd 0 integrator nu=@NUL@ wt=@WTL@
+Xi1 xn xp vcm vcm xp xn vcm vg icm2 vdd 0 @SUB1@ nu=@NU1@ wt=@WT1@
+XiL xp xn vcm vcm h2p h2n vcm vg icm3 vdd 0 @SUBL@ nu=@NUL@ wt=@WTL@
 XL4 icm4 icm4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
 XC2p xp h3p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=@NU2@
 XC2n xn h3n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=@NU2@

@@ -27,16 +27,17 @@ proc lpf3::cells {dir {overrides {}}} {
     return $out
 }
 
-# Capacitor parameters of the block's netlist: nu/wt of Xi1, XiL, Xi3 and m/w of the C2 parts.
-# Returns a dict NU1 WT1 NUL WTL NU3 WT3 NU2 WT2.
+# Capacitor parameters of the block's netlist: nu/wt of Xi1, XiL, Xi3, the subckt each of them
+# instantiates (integrator, or a planted-fault copy) and m/w of the C2 parts.
+# Returns a dict NU1 WT1 SUB1 NUL WTL SUBL NU3 WT3 SUB3 NU2 WT2.
 proc lpf3::netlist_caps {file} {
     set f [open $file]; set t [read $f]; close $f
     set d [dict create]
     foreach {inst tag} {Xi1 1 XiL L Xi3 3} {
-        if {![regexp -line "^$inst\\s.*\\sintegrator\\s+nu=(\\d+)\\s+wt=(\[0-9.\]+)\\s*$" $t -> nu wt]} {
+        if {![regexp -line "^$inst\\s.*\\s(integrator\\w*)\\s+nu=(\\d+)\\s+wt=(\[0-9.\]+)\\s*$" $t -> sub nu wt]} {
             spice::die "$file: no '$inst ... integrator nu=N wt=W' line"
         }
-        dict set d NU$tag $nu; dict set d WT$tag $wt
+        dict set d NU$tag $nu; dict set d WT$tag $wt; dict set d SUB$tag $sub
     }
     if {![regexp -line {^XC2p\s+n1p\s+outp\s+sky130_fd_pr__cap_mim_m3_1\s+w=5\s+l=5\s+m=(\d+)\s*$} $t -> nu2]
         || ![regexp -line {^XC2tp\s+n1p\s+outp\s+sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)\s*$} $t -> w2 l2]
@@ -130,4 +131,73 @@ proc lpf3::startup {corner dir cells {short 0}} {
     if {[dict get $st i_vdd] <= 0 || [dict get $st i_vdd] > 10000} { lappend bad "supply current [dict get $st i_vdd] uA" }
     if {[llength $bad]} { spice::die "$deck: the power-up ended outside any physical state ([join $bad {, }])" }
     return $st
+}
+
+# A row of spec/sky130.tsv: dict sense limit brief unit parameter (limit as {lo hi} for a range).
+proc lpf3::spec_row {id} {
+    set f [open [file join $lpf3::root spec sky130.tsv]]; set lines [split [read $f] \n]; close $f
+    foreach l $lines {
+        set c [split $l \t]
+        if {[lindex $c 0] ne $id} continue
+        lassign $c - par unit sense brief limit
+        if {$sense eq "range"} {
+            if {![regexp {^(-?[0-9.]+)\.\.(-?[0-9.]+)$} $limit -> lo hi]} { spice::die "spec row $id: limit '$limit' is not LO..HI" }
+            set limit [list $lo $hi]
+        } elseif {$sense in {min max}} {
+            if {![string is double -strict $limit]} { spice::die "spec row $id: limit '$limit' is not a number" }
+        }
+        return [dict create sense $sense limit $limit brief $brief unit $unit parameter $par]
+    }
+    spice::die "spec/sky130.tsv: no row '$id'"
+}
+
+# Read a "name value" file into a dict (every value a finite number).
+proc lpf3::read_tsv {file} {
+    if {![file readable $file]} { spice::die "result file $file missing" }
+    set f [open $file]; set d [dict create]
+    foreach l [split [read $f] \n] {
+        if {[string trim $l] eq ""} continue
+        if {[llength $l] != 2 || ![spice::finite [lindex $l 1]]} { close $f; spice::die "$file: malformed row '$l'" }
+        dict set d [lindex $l 0] [lindex $l 1]
+    }
+    close $f
+    return $d
+}
+
+# Run the three node benches (benches/sky130/lpf3_node.spice with lpf3_node_<1|L|3>.inc) at CORNER in
+# DIR, in parallel, for the block netlist LPF (the cells' include CELLS must define its subckts).
+# NODESET: the block's power-up state (lpf3::startup); its nodes inside the instances a node bench
+# also has (bias, integrators, input stage) guide that bench's DC solution ("" = none).
+# Returns dict node -> results (c_node_f c_node_10 g_node gm_h1 gm_h2 gm_h3 vcm_x vcm).
+proc lpf3::node_benches {corner dir cells lpf {nodeset ""}} {
+    lassign [lpf3::parse_corner $corner] sec temp vsup
+    set caps [lpf3::netlist_caps $lpf]
+    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $dir .spiceinit]
+    set ns {}
+    if {$nodeset ne ""} { set f [open $nodeset]; set ns [split [read $f] \n]; close $f }
+    set jobs {}
+    foreach {n insts} {1 {xbt xpr xgi xi1 xil} L {xbt xpr xi1 xil xi3} 3 {xbt xpr xil xi3}} {
+        set nsf [file join $dir lpf3_node_${n}_nodeset.inc]
+        set f [open $nsf w]; puts $f "* nodes of the block's power-up state inside this bench's instances"
+        foreach l $ns {
+            if {[regexp {^\.nodeset v\(x1\.xf\.(([a-z0-9_]+)\.[^)]+)\)=\s*(\S+)$} $l -> node inst v] && $inst in $insts} {
+                puts $f ".nodeset v($node)=$v"
+            }
+        }
+        close $f
+        set nenv [file join $dir lpf3_node_$n.inc]
+        spice::render [file join $lpf3::root benches sky130 lpf3_node_$n.inc] $caps $nenv
+        set deck [file join $dir lpf3_node_$n.spice]
+        file delete -force [file join $dir lpf3_node_$n.tsv]
+        spice::render [file join $lpf3::root benches sky130 lpf3_node.spice] [dict create SECTION $sec TEMP $temp \
+            VSUP $vsup CELLS $cells NODEENV $nenv NODESET $nsf OUT [file join $dir lpf3_node_$n.tsv]] $deck
+        lappend jobs [open "|sh -c {cd [list $dir] && exec ngspice -b [list [file tail $deck]] > lpf3_node_$n.log 2>&1}" r]
+    }
+    foreach j $jobs { read $j; if {[catch {close $j} e]} { spice::die "ngspice failed on a node bench in $dir: $e" } }
+    set res [dict create]
+    foreach n {1 L 3} {
+        spice::check_log [file join $dir lpf3_node_$n.log]
+        dict set res $n [spice::read_results [file join $dir lpf3_node_$n.tsv] {c_node_f c_node_10 g_node gm_h1 gm_h2 gm_h3 vcm_x vcm}]
+    }
+    return $res
 }

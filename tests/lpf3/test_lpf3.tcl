@@ -1,0 +1,63 @@
+#!/usr/bin/env tclsh
+# Filter block tests (CI, short form): every row of tcl/check_lpf3.tcl at the CI corners and over
+# the short Monte Carlo; the capacitor plan realised by the netlist; each planted fault makes its
+# check fail (the test passes only if it does) and is a current copy of the cells it plants into.
+# usage: test_lpf3.tcl SHORTDIR "CORNERS" MCDIR BUILD
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+cd $root
+lassign $argv sdir corners mcdir build
+set fails 0
+proc pass {n} { puts "PASS $n" }
+proc fail {n why} { puts "FAIL $n: $why"; incr ::fails }
+
+# 1. the rows at the CI corners and over the MC draws
+catch {exec tclsh tcl/check_lpf3.tcl -dir $sdir -corners $corners -mc $mcdir} out
+# the checker's table, indented so that its own PASS/FAIL lines are not counted twice
+foreach l [split $out \n] { puts "  | $l" }
+set seen 0
+foreach l [split $out \n] {
+    if {[regexp {^PASS (\S+)$} $l -> id]} { pass lpf3_$id; incr seen }
+    if {[regexp {^FAIL ([^:]+): (.*)$} $l -> id why]} { fail lpf3_$id $why; incr seen }
+}
+if {$seen < 9} { fail lpf3_rows "only $seen rows reported by check_lpf3.tcl" }
+
+# 2. the capacitor plan (node parasitics measured at tt) is what the netlist draws
+if {[catch {exec tclsh tcl/cap_plan.tcl [file join $build filter cap_plan] -check} out]} {
+    fail lpf3_cap_plan [lindex [split $out \n] end]
+} else { pass lpf3_cap_plan }
+
+# 3. planted faults: fault -> the row that must fail at tt_27_1v80
+foreach {fault row} {half_nmos_intL ripple vcmc_gnd_int1 cm_err rail_open_int3 fc} {
+    set d [file join $build sky130_lpf3_fault_$fault]
+    catch {exec tclsh tcl/check_lpf3.tcl -dir $d -corners tt_27_1v80} out
+    if {[regexp -line "^FAIL $row: (.*)$" $out -> why]} { pass "lpf3_fault_$fault" ; puts "   ($row fails as it must: $why)"
+    } elseif {[regexp -line "^PASS $row$" $out]} {
+        set v [lindex [regexp -inline -line "^$row .*$" $out] 0]
+        fail lpf3_fault_$fault "the $row row still passes with the fault planted ([string trim $v])"
+    } else { fail lpf3_fault_$fault "no $row row in the check of $d" }
+}
+
+# 4. the fault copies are current: each differs from the cells it copies only in the planted lines
+proc body {file name} {
+    set f [open $file]; set t [read $f]; close $f
+    if {![regexp "(?w)^\\.subckt $name .*?^\\.ends $name\\s*$" $t b]} { return "" }
+    return [split [string trim $b] \n]
+}
+proc ndiff {a b} {
+    if {[llength $a] != [llength $b]} { return 999 }
+    set n 0; foreach x $a y $b { if {$x ne $y} { incr n } }; return $n
+}
+set cells [file join $root cells sky130]
+foreach {case checks} {
+    lpf3_half_nmos_intL.spice {lpf3_elliptic lpf3_elliptic 1 integrator_half_nmos integrator 4 gm_unit_half_nmos gm_unit 4}
+    lpf3_vcmc_gnd_int1.spice  {lpf3_elliptic lpf3_elliptic 1 integrator_vcmc_gnd integrator 5}
+    lpf3_rail_open_int3.spice {lpf3_elliptic lpf3_elliptic 1 integrator_rail_open integrator 3}} {
+    set ok 1
+    foreach {copy orig n} $checks {
+        set a [body tests/cases/$case $copy]; set b [body [file join $cells $orig.spice] $orig]
+        set d [ndiff $a $b]
+        if {![llength $a] || $d != $n} { set ok 0; fail "lpf3_case_current_[file rootname $case]" "$copy differs from $orig in $d lines, $n expected (regenerate the copy)" }
+    }
+    if {$ok} { pass "lpf3_case_current_[file rootname $case]" }
+}
+exit [expr {$fails > 0}]
