@@ -18,7 +18,7 @@ export PDK_ROOT ?= /opt/pdk
 .PHONY: all check spec-check venv analysis devchar probe sizing filter rcspread report test clean help
 .DELETE_ON_ERROR:
 
-all: report
+all: report datasheet
 
 help:
 	@sed -n 's/^##  *//p' Makefile

@@ -9,7 +9,13 @@ FILTER_TSV := $(BUILD)/analysis/elliptic.tsv
 FILTER_MD  := $(BUILD)/analysis/elliptic.md
 MIM_TSV    := $(BUILD)/sky130/tt/mim_density.tsv
 
-filter: $(FILTER_TSV) $(FILTER_MD)
+LOSSY_MD   := $(BUILD)/analysis/lossy_ladder.md
+
+filter: $(FILTER_TSV) $(FILTER_MD) $(LOSSY_MD)
+
+# sensitivity of the ripple-band edge to the conductance left at the ladder's nodes (#5)
+$(LOSSY_MD): analysis/lossy_ladder.py $(FILTER_TSV) $(VENV)/.stamp
+	$(PY) analysis/lossy_ladder.py $(FILTER_TSV) $(BUILD)/analysis/lossy_ladder.tsv $@ > /dev/null
 
 $(MIM_TSV): benches/sky130/mim_density.spice
 	@mkdir -p $(@D)

@@ -17,6 +17,7 @@ set good {
     gm_cmrr    {cmrr 50 gm_dm 250 gm_cm 1}
     gm_cmerr   {cm_err -5 vod 0}
     gm_untuned {gm_untuned 250 vl_fixed 1.2}
+    gm_noise   {vn_unit 27 vn_unit_1m 28 gain_rl 0.5}
 }
 proc write_set {dir {override {}}} {
     global corners good

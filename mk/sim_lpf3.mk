@@ -1,4 +1,4 @@
-# Stage (issue 5): the filter block lpf3_elliptic (integrators, input stage, bias and tuning loop) at
+# Stage (issue 5; read after sim.mk, whose corner lists it uses): the filter block lpf3_elliptic (integrators, input stage, bias and tuning loop) at
 # every corner, its Monte Carlo under mismatch, the capacitor plan, the planted faults.
 #   make lpf3          all corners of spec/conditions.tsv + the R/C sections, 30 MC draws, then
 #                      build/sky130_lpf3/lpf3_report.md (the rows against the table)
@@ -60,3 +60,4 @@ TEST_GROUPS += lpf3
 test-lpf3: $(LPF3_CI:%=$(LPF3_SHORT)/%/lpf3.tsv) $(LPF3_MCS)/lpf3_mc_summary.tsv \
            $(LPF3_FAULTS:%=$(BUILD)/sky130_lpf3_fault_%/tt_27_1v80/lpf3.tsv) $(CAP_PLAN) tests/lpf3/test_lpf3.tcl
 	$(call run_test,lpf3,tclsh tests/lpf3/test_lpf3.tcl $(LPF3_SHORT) "$(LPF3_CI)" $(LPF3_MCS) $(BUILD))
+
