@@ -31,8 +31,9 @@ set unit [lpf3::mim $fit 5 5]
 proc drawn {nu wt} { global fit unit; expr {$nu*$unit + [lpf3::mim $fit $wt $wt]} }
 set c2_drawn_diff [expr {[drawn [dict get $caps NU2] [dict get $caps WT2]] / 2.0}]
 
-# measure the three nodes in parallel
-set nres [lpf3::node_benches tt_27_1v80 $outdir $cells $netlist]
+# the block's power-up state guides the node benches' DC solutions; then the three nodes in parallel
+lpf3::startup tt_27_1v80 $outdir $cells 1
+set nres [lpf3::node_benches tt_27_1v80 $outdir $cells $netlist [file join $outdir lpf3_nodeset.inc]]
 set design [dict create 1 [expr {[dict get $fit C1_pF]*1e3}] L [expr {[dict get $fit CL_pF]*1e3}] \
                         3 [expr {[dict get $fit C3_pF]*1e3}]]
 set c2d [expr {[dict get $fit C2_pF]*1e3}]

@@ -2,6 +2,7 @@
 * copy of a cell replaces one of them).
 .include "@C_GMUNIT@"
 .include "@C_CMREPLICA@"
+.include "@C_CMFB@"
 .include "@C_INTEGRATOR@"
 .include "@C_INPUTGM@"
 .include "@C_RAILPASS@"

@@ -1,6 +1,7 @@
 * integrator: one node of the Gm-C ladder as the filter uses it: two gm_units driving the node, the
-* node's capacitor of MIM unit caps, and the node's own local rail (pfet pass device on the tuning
-* loop's gate vg, MIM decoupling) with the cm_replica loop that sets the CM control of its cells.
+* node's capacitor of MIM unit caps, the node's own local rail (pfet pass device on the tuning
+* loop's gate vg, MIM decoupling), its cm_replica (the static bias vbs of the cells' output sources)
+* and its cm_fb (the node's CM sensed and held at the CM ground through the cells' CM devices).
 *
 * Losses and excess phase. Every gm_unit output loads the node with its output conductance (the
 * node benches measure 8..16 % of gm per node at 40 MHz, terminations excluded), which alone would
@@ -19,7 +20,8 @@
 *   outp, outn  the integrating node (differential)
 *   vcm         CM ground (input, from bias_top): the replica's reference
 *   vg          pass gate from the tuning loop (input)
-*   icm         tail bias of the cm_replica amplifier (sunk out of the pin by bias_top)
+*   icm         tail bias of the cm_replica amplifier (sunk out of the pin by bias_top); cm_fb's
+*               tail mirrors the same diode
 *   vdd, vss    outer 1.8 V rail, ground
 * Parameters: nu (MIM unit caps of 5x5 um per side), wt (side of the square trim cap per side, um).
 *   The node capacitor is one MIM from each side of the node to ground (top plate on the node),
@@ -40,7 +42,8 @@
 .subckt integrator inap inan inbp inbn outp outn vcm vg icm vdd vss nu=6 wt=3.7
 XP   vl vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=66.7 l=0.35 nf=13
 XCl  vl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xcm  vcm vcmc vbs vl vdd icm vss cm_replica
+Xcm  vcm vcmcr vbs vl vdd icm vss cm_replica
+Xfb  outp outn vcm vcmc icm vdd vss cm_fb
 XA   inap inan outp outn vcmc vbs vl vdd vss gm_unit
 XB   inbp inbn outp outn vcmc vbs vl vdd vss gm_unit
 XCp  outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m={nu}

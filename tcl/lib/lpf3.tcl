@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] spice.tcl]
 namespace eval lpf3 {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     # cell files of the block, by the placeholder that benches/sky130/lpf3_cells.inc includes them with
-    variable cellmap {C_GMUNIT gm_unit C_CMREPLICA cm_replica C_INTEGRATOR integrator C_INPUTGM input_gm
+    variable cellmap {C_GMUNIT gm_unit C_CMREPLICA cm_replica C_CMFB cm_fb C_INTEGRATOR integrator C_INPUTGM input_gm
                       C_RAILPASS rail_pass C_IBIASREF ibias_ref C_TUNELOOP tune_loop C_VCMGEN vcm_gen
                       C_BIASTOP bias_top C_LPF3 lpf3_elliptic}
 }

@@ -1,27 +1,27 @@
 * PLANTED FAULT (tests/lpf3/test_lpf3.tcl): lpf3_elliptic with the input NMOS M2/M6 at half width
 * (8 um, 8 fingers) in both gm_units of integrator L only (the gyrator's inductor node). The tuning
 * loop locks its own replica, so nothing corrects that integrator's gm: the ripple row must fail.
-* Written by command from cells/sky130/{lpf3_elliptic,integrator,gm_unit}.spice (see the test).
+* Written by tests/cases/lpf3_faults.tcl from the cells.
 .subckt lpf3_elliptic inp inn outp outn vcm vdd vss
 * bias: reference, tuning loop (its replica rail vlr on its own rail_pass), CM ground, tail bank
 Xbt  vdd vss vcm vg vg vlr icm1 icm2 icm3 icm4 bias_top
 Xpr  vdd vg vlr vss rail_pass
 * ladder
 Xgi  inp inn n1p n1n vcm vg icm1 vdd vss input_gm
-Xi1  n1n n1p nln nlp n1p n1n vcm vg icm2 vdd vss integrator nu=28 wt=4.78
-XiL  n1p n1n outn outp nlp nln vcm vg icm3 vdd vss integrator_half_nmos nu=28 wt=3.37
-Xi3  nlp nln outn outp outp outn vcm vg icm4 vdd vss integrator nu=29 wt=3.33
+Xi1  n1n n1p nln nlp n1p n1n vcm vg icm2 vdd vss integrator nu=28 wt=3.94
+XiL  n1p n1n outn outp nlp nln vcm vg icm3 vdd vss integrator_half_nmos nu=28 wt=2.23
+Xi3  nlp nln outn outp outp outn vcm vg icm4 vdd vss integrator nu=28 wt=5.42
 * C2: 2 x C2 single-ended, p to p and n to n (unit caps and a trim cap each)
 XC2p  n1p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=10
 XC2n  n1n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=10
 XC2tp n1p outp sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42
 XC2tn n1n outn sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42
 .ends lpf3_elliptic
-
 .subckt integrator_half_nmos inap inan inbp inbn outp outn vcm vg icm vdd vss nu=6 wt=3.7
 XP   vl vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=66.7 l=0.35 nf=13
 XCl  vl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xcm  vcm vcmc vbs vl vdd icm vss cm_replica
+Xcm  vcm vcmcr vbs vl vdd icm vss cm_replica
+Xfb  outp outn vcm vcmc icm vdd vss cm_fb
 XA   inap inan outp outn vcmc vbs vl vdd vss gm_unit_half_nmos
 XB   inbp inbn outp outn vcmc vbs vl vdd vss gm_unit_half_nmos
 XCp  outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m={nu}
@@ -29,7 +29,6 @@ XCn  outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m={nu}
 XCtp outp vss sky130_fd_pr__cap_mim_m3_1 w={wt} l={wt}
 XCtn outn vss sky130_fd_pr__cap_mim_m3_1 w={wt} l={wt}
 .ends integrator_half_nmos
-
 .subckt gm_unit_half_nmos inp inn outp outn vcmc vbs vl vdd gnd
 * left half (current I1)
 XM1 v1 v1 vl vl sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
@@ -60,4 +59,3 @@ XCxp outp outn gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1
 XCdn outn outn gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1
 XCxn outn outp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1
 .ends gm_unit_half_nmos
-
