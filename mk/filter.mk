@@ -14,8 +14,10 @@ LOSSY_MD   := $(BUILD)/analysis/lossy_ladder.md
 filter: $(FILTER_TSV) $(FILTER_MD) $(LOSSY_MD)
 
 # sensitivity of the ripple-band edge to the conductance left at the ladder's nodes (#5)
-$(LOSSY_MD): analysis/lossy_ladder.py $(FILTER_TSV) $(VENV)/.stamp
-	$(PY) analysis/lossy_ladder.py $(FILTER_TSV) $(BUILD)/analysis/lossy_ladder.tsv $@ > /dev/null
+# (with the unit's measured noise beside the budget when make corners has run)
+$(LOSSY_MD): analysis/lossy_ladder.py $(FILTER_TSV) $(VENV)/.stamp $(wildcard $(BUILD)/sky130/tt_27_1v80/gm_noise.tsv)
+	$(PY) analysis/lossy_ladder.py $(FILTER_TSV) $(BUILD)/analysis/lossy_ladder.tsv $@ \
+	  $(wildcard $(BUILD)/sky130/tt_27_1v80/gm_noise.tsv) > /dev/null
 
 $(MIM_TSV): benches/sky130/mim_density.spice
 	@mkdir -p $(@D)
