@@ -15,7 +15,8 @@ VA_CORNERS := $(foreach s,tt ss ff sf fs,$(foreach t,0 27 70,$(foreach v,1v71 1v
 VA_CI      := tt_27_1v80 ss_0_1v71 fs_70_1v89
 VA_PARAMS  := $(VA_CORNERS:%=veriloga/params/%.tsv)
 VA_EXTRACT_DEPS := benches/behav/extract_gm.spice tcl/va_extract.tcl tcl/va_fit.tcl tcl/lib/spice.tcl \
-                   cells/sky130/gm_unit.spice cells/sky130/cm_replica.spice benches/sky130/gm_env.inc
+                   cells/sky130/gm_unit.spice cells/sky130/cm_replica.spice cells/sky130/rail_pass.spice cells/sky130/cm_fb.spice \
+                   benches/sky130/gm_env.inc
 # the Tcl drivers run their own ngspice processes in parallel
 export VA_JOBS ?= $(NPROC)
 

@@ -165,3 +165,88 @@ proc vafit::read_hashes {file} {
 }
 
 proc vafit::sha256 {file} { lindex [exec sha256sum $file] 0 }
+
+# Linear least squares with equality constraints E x = d (rows of E, values d): the KKT system
+# of the column-scaled normal equations (each constraint row scaled to unit length).
+proc vafit::lsq_eq {rows b E d} {
+    set n [llength [lindex $rows 0]]
+    set sc {}
+    for {set j 0} {$j < $n} {incr j} {
+        set s 0.0
+        foreach row $rows { set s [expr {$s + [lindex $row $j] ** 2}] }
+        lappend sc [expr {$s > 0 ? sqrt($s / [llength $rows]) : 1.0}]
+    }
+    set N [expr {$n + [llength $E]}]
+    set M [lrepeat $N [lrepeat $N 0.0]]; set r [lrepeat $N 0.0]
+    foreach row $rows bi $b {
+        set a [lmap x $row s $sc { expr {$x / $s} }]
+        for {set i 0} {$i < $n} {incr i} {
+            lset r $i [expr {[lindex $r $i] + [lindex $a $i] * $bi}]
+            for {set j 0} {$j < $n} {incr j} {
+                lset M $i $j [expr {[lindex $M $i $j] + [lindex $a $i] * [lindex $a $j]}]
+            }
+        }
+    }
+    set k $n
+    foreach e $E di $d {
+        set es [lmap x $e s $sc { expr {$x / $s} }]
+        set nn [expr {sqrt([::tcl::mathop::+ {*}[lmap x $es { expr {$x * $x} }]])}]
+        for {set j 0} {$j < $n} {incr j} {
+            lset M $k $j [expr {[lindex $es $j] / $nn}]
+            lset M $j $k [expr {[lindex $es $j] / $nn}]
+        }
+        lset r $k [expr {$di / $nn}]
+        incr k
+    }
+    set x [vafit::solve $M $r]
+    return [lmap xi [lrange $x 0 [expr {$n - 1}]] s $sc { expr {$xi / $s} }]
+}
+
+# Value at x of the curve through (xs, ys) (sorted xs): 4-point Lagrange interpolation.
+proc vafit::interp {xs ys x} {
+    set n [llength $xs]
+    set i 0
+    while {$i < $n - 2 && $x > [lindex $xs [expr {$i + 1}]]} { incr i }
+    set i0 [expr {max(0, min($n - 4, $i - 1))}]
+    set s 0.0
+    for {set j $i0} {$j < $i0 + 4} {incr j} {
+        set L 1.0
+        for {set k $i0} {$k < $i0 + 4} {incr k} {
+            if {$k != $j} { set L [expr {$L * ($x - [lindex $xs $k]) / ([lindex $xs $j] - [lindex $xs $k])}] }
+        }
+        set s [expr {$s + $L * [lindex $ys $j]}]
+    }
+    return $s
+}
+
+# Sine coefficient of the third harmonic of y(A sin t) for the curve (xs, ys): (1/pi) int y sin 3t.
+proc vafit::h3 {xs ys A {n 720}} {
+    set s 0.0
+    for {set k 0} {$k < $n} {incr k} {
+        set t [expr {2 * acos(-1) * $k / $n}]
+        set s [expr {$s + [vafit::interp $xs $ys [expr {$A * sin($t)}]] * sin(3 * $t)}]
+    }
+    return [expr {2.0 * $s / $n}]
+}
+
+# Ratio r(f) = r0 + k (j f/fq)/(1 + j f/fq) with r0 given (the static ratio), fitted to complex
+# samples (f, rr, ri) (Levy: with r' = r - r0, r' = j f c - j f b r', linear in b = 1/fq, c = k b).
+# Returns a dict r0 k fq.
+proc vafit::hp1 {fs rr ri r0} {
+    set rows {}; set b {}
+    foreach f $fs x $rr y $ri {
+        set x [expr {$x - $r0}]
+        # Re: x = f y b ; Im: y = f c - f x b
+        lappend rows [list [expr {$f * $y}] 0.0]; lappend b $x
+        lappend rows [list [expr {-$f * $x}] $f]; lappend b $y
+    }
+    lassign [vafit::lsq $rows $b] bb c
+    if {$bb <= 0} { error "high-pass fit: no pole (1/fq = $bb)" }
+    return [dict create r0 $r0 k [expr {$c / $bb}] fq [expr {1.0 / $bb}]]
+}
+proc vafit::hp1val {m f} {
+    set x [expr {$f / [dict get $m fq]}]
+    # j x / (1 + j x) = (x^2 + j x) / (1 + x^2)
+    set d [expr {1 + $x * $x}]
+    list [expr {[dict get $m r0] + [dict get $m k] * $x * $x / $d}] [expr {[dict get $m k] * $x / $d}]
+}
