@@ -3,22 +3,23 @@
 // continued linearly (value and slope matched) beyond it, so that the model stays monotonic and
 // bounded where the fit has no data (large filter swings, start-up transients).
 
-// Odd transfer in volts of vid: v + c3 v^3 + c5 v^5 for |v| <= vm, tangent line beyond.
+// Odd transfer in volts of vid: v + c3 v^3 + c5 v^5 + c7 v^7 for |v| <= vm, tangent line beyond.
 // c3 is the cubic term relative to gm: c3 > 0 the cell expands (gm rises with amplitude),
 // c3 < 0 it compresses. Its sign decides the phase of the third harmonic.
 analog function real gm_odd;
-    input v, c3, c5, vm;
-    real v, c3, c5, vm;
+    input v, c3, c5, c7, vm;
+    real v, c3, c5, c7, vm;
     real u, u2;
     begin
         u = (v > vm) ? vm : ((v < -vm) ? -vm : v);
         u2 = u * u;
-        gm_odd = u * (1.0 + c3 * u2 + c5 * u2 * u2)
-               + (1.0 + 3.0 * c3 * u2 + 5.0 * c5 * u2 * u2) * (v - u);
+        gm_odd = u * (1.0 + u2 * (c3 + u2 * (c5 + c7 * u2)))
+               + (1.0 + u2 * (3.0 * c3 + u2 * (5.0 * c5 + 7.0 * c7 * u2))) * (v - u);
     end
 endfunction
 
-// Even transfer (A): e2 v^2 + e4 v^4, the same on both outputs (a common-mode current).
+// Even transfer (A): e2 v^2 + e4 v^4, the same on both outputs (a common-mode current); also the
+// unit's rail current against vid (qe2, qe4).
 analog function real gm_even;
     input v, e2, e4, vm;
     real v, e2, e4, vm;
