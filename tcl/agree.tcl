@@ -5,9 +5,13 @@
 #                current at 0.3 Vpp / 5 MHz, the SIGN of the cubic term twice (large-signal gain
 #                change at vid = +-0.15 V: expansion or compression; phase of the third harmonic
 #                against the fundamental), output CM: CM error of a termination, CM conductance
-#   filter rows  passband |H| (1 MHz..fc), fc, HD3 of the filter with the harmonic's phase:
-#                the behavioural half always runs; the transistor half needs
-#                cells/sky130/lpf3_elliptic.spice and is reported as pending until it exists
+#                (benches/behav/agree_gm.spice, agree_cmerr.spice; gm_cell.va or -model)
+#   filter rows  passband |H| (1 MHz..fc), fc, HD3 of the filter with the harmonic's phase, the
+#                block's vcm output and output CM (report): the same decks (benches/behav/lpf3_ac,
+#                lpf3_hd3) on lpf3_elliptic.va and on the transistor block
+#                (cells/sky130/lpf3_elliptic.spice), which first powers up at each corner
+#                (tcl/va_startup.tcl -> lpf3::startup) to give the decks its .nodeset. The
+#                -model copy does not reach these rows: lpf3_elliptic.va has its own units.
 # Prints one table (both values, difference, limit, status) and exits non-zero on any miss.
 # Limits: agree_passband, agree_fc, agree_hd3 from spec/sky130.tsv; the cell's gm and CM rows have
 # no spec row and use the limits set below, with their reasons.
@@ -79,9 +83,11 @@ set gmcell [file join $root cells sky130 gm_unit.spice]
 set cmcell [file join $root cells sky130 cm_replica.spice]
 set envinc [file join $root benches sky130 gm_env.inc]
 set tfilter [file join $root cells sky130 lpf3_elliptic.spice]
-set have_tfilter [file readable $tfilter]
+if {![file readable $tfilter]} { spice::die "transistor filter $tfilter missing" }
 
-set decks {}; set notes {}
+# phase 1 (parallel): the transistor block's power-up per corner, the cell decks of both views and
+# the behavioural filter decks; phase 2: the transistor filter decks from the power-up nodesets
+set jobs {}; set notes {}; set decks {}
 foreach c $corners {
     lassign [spice::parse_corner $c] sec temp vsup
     set pfile [file join $root veriloga params $c.tsv]
@@ -92,6 +98,10 @@ foreach c $corners {
             lappend notes "note: $c: $name changed since the extraction (make va-extract to refit)"
         }
     }
+    set sdir [file join $out $c transistor lpf3]
+    file mkdir $sdir
+    lappend jobs [list $sdir "exec tclsh [list [file join $root tcl va_startup.tcl]] $c [list $sdir][expr {$short ? { -short} : {}}]" \
+        [file join $sdir va_startup.log] tcl]
     set vl0 [dict get $p vl0]
     foreach view {transistor behavioural} {
         set dir [file join $out $c $view]
@@ -109,12 +119,30 @@ foreach c $corners {
             DVR $DVR DVC $DVC GMCELL $gmcell CMCELL $cmcell ENV $envinc DUT $dut OSDI $gmosdi OUT $res VPK 0.15 \
             TSTEP [expr {$short ? "0.5n" : "0.1n"}] NPER [expr {$short ? 2 : 4}]] [file join $dir agree_gm.spice]
         lappend decks [file join $dir agree_gm.spice]
-        if {$view eq "behavioural" || $have_tfilter} {
-            set fd [valpf::render $view $c $pfile [file join $dir lpf3] $lpfosdi {} $short]
-            lappend decks [lindex $fd 0] [lindex $fd 1]
-            dict set fdecks $c $view $fd
-        }
+        set res [file join $dir agree_cmerr.tsv]; file delete -force $res
+        spice::render [file join $root benches behav agree_cmerr.spice] [dict create SECTION $sec TEMP $temp \
+            VSUP $vsup VRAIL $vl0 VCMG [dict get $p vcmg] GMCELL $gmcell CMCELL $cmcell ENV $envinc DUT $dut \
+            OSDI $gmosdi OUT $res] [file join $dir agree_cmerr.spice]
+        lappend decks [file join $dir agree_cmerr.spice]
     }
+    set fd [valpf::render behavioural $c $pfile [file join $out $c behavioural lpf3] $lpfosdi {} $short]
+    lappend decks [lindex $fd 0] [lindex $fd 1]
+    dict set fdecks $c behavioural $fd
+}
+# the startups first: they are the longest jobs and phase 2 waits for them
+set spinit [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]
+foreach d $decks {
+    file copy -force $spinit [file join [file dirname $d] .spiceinit]
+    lappend jobs [list [file dirname $d] "exec ngspice -b [list [file tail $d]]" [file rootname $d].log ngspice]
+}
+varun::jobs $jobs
+set decks {}
+foreach c $corners {
+    set sdir [file join $out $c transistor lpf3]
+    set fd [valpf::render transistor $c [file join $root veriloga params $c.tsv] $sdir $lpfosdi {} $short \
+        [dict create cells [file join $sdir lpf3_cells.inc] nodeset [file join $sdir lpf3_nodeset.inc]]]
+    lappend decks [lindex $fd 0] [lindex $fd 1]
+    dict set fdecks $c transistor $fd
 }
 varun::parallel $decks
 
@@ -132,10 +160,12 @@ proc h3_sign {r} {
     set psi [expr {fmod(($p3 - 3 * $p1) * 180 / acos(-1) + 540.0, 360.0) - 180.0}]
     return [list [expr {cos($psi * acos(-1) / 180) < 0 ? "expansion" : "compression"}] $psi]
 }
-set gmkeys {gm_lo gm_lock gm_hi gm_cmlo gm_cmhi gain_change_pct gocm gox cm_err i_unit gm_40m ph_40m hd3 h1_sin h1_cos h3_sin h3_cos}
+set gmkeys {gm_lo gm_lock gm_hi gm_cmlo gm_cmhi gain_change_pct gocm gox i_unit gm_40m ph_40m hd3 h1_sin h1_cos h3_sin h3_cos}
 foreach c $corners {
-    set t [varun::results [file join $out $c transistor agree_gm.tsv] $gmkeys]
-    set b [varun::results [file join $out $c behavioural agree_gm.tsv] $gmkeys]
+    set t [dict merge [varun::results [file join $out $c transistor agree_gm.tsv] $gmkeys] \
+                      [varun::results [file join $out $c transistor agree_cmerr.tsv] cm_err]]
+    set b [dict merge [varun::results [file join $out $c behavioural agree_gm.tsv] $gmkeys] \
+                      [varun::results [file join $out $c behavioural agree_cmerr.tsv] cm_err]]
     foreach {k label} {gm_lo "gm at rail -50 mV (uA/V)" gm_lock "gm at lock rail (uA/V)" gm_hi "gm at rail +50 mV (uA/V)"
                        gm_cmlo "gm at input CM -30 mV (uA/V)" gm_cmhi "gm at input CM +30 mV (uA/V)"} {
         set d [expr {100 * ([dict get $b $k] / [dict get $t $k] - 1)}]
@@ -168,50 +198,52 @@ foreach c $corners {
             [format "%+.3f %s" [expr {[dict get $b $k] - [dict get $t $k]}] $u] "-" "report"
     }
     # filter rows
-    set fb [dict get $fdecks $c behavioural]
-    set ab [varun::results [lindex $fb 2] {fc ripple rej_2fc gain_dc f3db}]
-    set hb [varun::results [lindex $fb 3] {hd3 cm_exc h1_sin h1_cos h3_sin h3_cos}]
-    lassign [h3_sign $hb] hsb hpb
-    if {$have_tfilter} {
-        set ft [dict get $fdecks $c transistor]
-        set at [varun::results [lindex $ft 2] {fc ripple rej_2fc gain_dc f3db}]
-        set ht [varun::results [lindex $ft 3] {hd3 cm_exc h1_sin h1_cos h3_sin h3_cos}]
-        # passband: |H| difference on the common grid from 1 MHz to the transistor view's fc
-        lassign [vafit::read_cols [lindex $fb 4] 2] fgb hgb
-        lassign [vafit::read_cols [lindex $ft 4] 2] fgt hgt
-        set fct [expr {[dict get $at fc] * 1e6}]; set dmax 0.0
-        foreach f $fgb x $hgb y $hgt { if {$f <= $fct} { set dmax [expr {max($dmax, abs($x - $y))}] } }
-        row $c "filter passband |H| 1 MHz..fc (max diff)" "-" "-" [format "%.3f dB" $dmax] "$LIM_PASSBAND dB" \
-            [expr {$dmax <= $LIM_PASSBAND ? "pass" : "FAIL"}]
-        set d [expr {100 * ([dict get $ab fc] / [dict get $at fc] - 1)}]
-        row $c "filter fc (MHz)" [format %.3f [dict get $ab fc]] [format %.3f [dict get $at fc]] \
-            [format "%+.2f %%" $d] "$LIM_FC %" [expr {abs($d) <= $LIM_FC ? "pass" : "FAIL"}]
-        set d [expr {[dict get $hb hd3] - [dict get $ht hd3]}]
-        row $c "filter HD3 0.3 Vpp 5 MHz (dBc)" [format %.2f [dict get $hb hd3]] [format %.2f [dict get $ht hd3]] \
-            [format "%+.2f dB" $d] "$LIM_HD3 dB" [expr {abs($d) <= $LIM_HD3 ? "pass" : "FAIL"}]
-        lassign [h3_sign $ht] hst hpt
-        row $c "filter cubic sign: H3 phase (deg)" [format "%+.1f %s" $hpb $hsb] [format "%+.1f %s" $hpt $hst] \
-            [expr {$hsb eq $hst ? "same" : "OPPOSITE"}] "same sign" [expr {$hsb eq $hst ? "pass" : "FAIL"}]
-        row $c "filter output CM excursion, tran (mV)" [format %.1f [dict get $hb cm_exc]] [format %.1f [dict get $ht cm_exc]] \
-            [format "%+.1f mV" [expr {[dict get $hb cm_exc] - [dict get $ht cm_exc]}]] "-" "report"
-    } else {
-        row $c "filter output CM excursion, tran (mV)" [format %.1f [dict get $hb cm_exc]] "-" "-" "-" "report"
-        row $c "filter passband gain at DC (dB)" [format %.3f [dict get $ab gain_dc]] "-" "-" "$LIM_PASSBAND dB" "PENDING"
-        row $c "filter fc (MHz)" [format %.3f [dict get $ab fc]] "-" "-" "$LIM_FC %" "PENDING"
-        row $c "filter HD3 0.3 Vpp 5 MHz (dBc)" [format %.2f [dict get $hb hd3]] "-" "-" "$LIM_HD3 dB" "PENDING"
-        row $c "filter cubic sign: H3 phase (deg)" [format "%+.1f %s" $hpb $hsb] "-" "-" "same sign" "PENDING"
+    set akeys {fc ripple rej_2fc gain_dc f3db f_notch cm_out i_vdd}
+    set hkeys {hd3 cm_exc h1_sin h1_cos h3_sin h3_cos}
+    set fb [dict get $fdecks $c behavioural]; set ft [dict get $fdecks $c transistor]
+    set ab [varun::results [lindex $fb 2] $akeys]; set at [varun::results [lindex $ft 2] $akeys]
+    set hb [varun::results [lindex $fb 3] $hkeys]; set ht [varun::results [lindex $ft 3] $hkeys]
+    set sb [varun::results [file join $out $c transistor lpf3 startup.tsv] {vcm i_vdd}]
+    # passband: |H| difference on the common grid from 1 MHz to the transistor view's fc
+    lassign [vafit::read_cols [lindex $fb 4] 2] fgb hgb
+    lassign [vafit::read_cols [lindex $ft 4] 2] fgt hgt
+    if {$fgb ne $fgt} { spice::die "$c: the two views' passband grids differ" }
+    set fct [expr {[dict get $at fc] * 1e6}]; set dmax 0.0; set fmax 0.0
+    foreach f $fgb x $hgb y $hgt {
+        if {$f <= $fct && abs($x - $y) > $dmax} { set dmax [expr {abs($x - $y)}]; set fmax $f }
     }
+    row $c "filter passband |H| 1 MHz..fc (max diff)" "-" "-" [format "%.3f dB @%.1fM" $dmax [expr {$fmax / 1e6}]] \
+        "$LIM_PASSBAND dB" [expr {$dmax <= $LIM_PASSBAND ? "pass" : "FAIL"}]
+    set d [expr {100 * ([dict get $ab fc] / [dict get $at fc] - 1)}]
+    row $c "filter fc (MHz)" [format %.3f [dict get $ab fc]] [format %.3f [dict get $at fc]] \
+        [format "%+.2f %%" $d] "$LIM_FC %" [expr {abs($d) <= $LIM_FC ? "pass" : "FAIL"}]
+    set d [expr {[dict get $hb hd3] - [dict get $ht hd3]}]
+    row $c "filter HD3 0.3 Vpp 5 MHz (dBc)" [format %.2f [dict get $hb hd3]] [format %.2f [dict get $ht hd3]] \
+        [format "%+.2f dB" $d] "$LIM_HD3 dB" [expr {abs($d) <= $LIM_HD3 ? "pass" : "FAIL"}]
+    lassign [h3_sign $hb] hsb hpb; lassign [h3_sign $ht] hst hpt
+    row $c "filter cubic sign: H3 phase (deg)" [format "%+.1f %s" $hpb $hsb] [format "%+.1f %s" $hpt $hst] \
+        [expr {$hsb eq $hst ? "same" : "OPPOSITE"}] "same sign" [expr {$hsb eq $hst ? "pass" : "FAIL"}]
+    foreach {k label u} {gain_dc "filter DC gain (dB)" dB ripple "filter ripple 1 MHz..fc (dB)" dB
+                         rej_2fc "filter rejection at 80 MHz (dB)" dB f_notch "filter notch (MHz)" MHz} {
+        row $c $label [format %.3f [dict get $ab $k]] [format %.3f [dict get $at $k]] \
+            [format "%+.3f %s" [expr {[dict get $ab $k] - [dict get $at $k]}] $u] "-" "report"
+    }
+    set pv [vafit::read_params [file join $root veriloga params $c.tsv]]
+    row $c "filter vcm output (V)" [format %.4f [dict get $pv vcmg]] [format %.4f [dict get $sb vcm]] \
+        [format "%+.1f mV" [expr {1e3 * ([dict get $pv vcmg] - [dict get $sb vcm])}]] "-" "report"
+    row $c "filter output CM - vcm, op (mV)" [format %.2f [dict get $ab cm_out]] [format %.2f [dict get $at cm_out]] \
+        [format "%+.2f mV" [expr {[dict get $ab cm_out] - [dict get $at cm_out]}]] "-" "report"
+    row $c "filter output CM excursion, tran (mV)" [format %.1f [dict get $hb cm_exc]] [format %.1f [dict get $ht cm_exc]] \
+        [format "%+.1f mV" [expr {[dict get $hb cm_exc] - [dict get $ht cm_exc]}]] "-" "report"
+    row $c "filter supply current (uA)" [format %.1f [dict get $ab i_vdd]] [format %.1f [dict get $at i_vdd]] \
+        [format "%+.1f uA" [expr {[dict get $ab i_vdd] - [dict get $at i_vdd]}]] "-" "report"
 }
 
 puts "View agreement: behavioural (gm model [file tail [dict get $opt -model]], lpf3_elliptic.va) against transistor"
 puts "corners: $corners[expr {$short ? { (short form)} : {}}]"
-set fmt "%-11s %-41s %-22s %-22s %-12s %-10s %s"
+set fmt "%-11s %-41s %-22s %-22s %-18s %-10s %s"
 puts [format $fmt corner quantity behavioural transistor difference limit status]
 foreach r $rows { puts [format $fmt {*}$r] }
 foreach n $notes { puts $n }
-if {!$have_tfilter} {
-    puts "pending: no transistor lpf3_elliptic ([file join cells sky130 lpf3_elliptic.spice] missing):\
-the filter rows (passband, fc, HD3) ran on the behavioural view only and are not a pass"
-}
 puts "agreement: $nfail miss(es)"
 exit [expr {$nfail > 0}]

@@ -23,32 +23,48 @@ proc varun::compile {va outdir} {
 }
 
 # Run decks in parallel, at most NJOB at a time; every log is checked for ngspice's failure lines
-# (same patterns as spice::run) and for an OSDI load failure.
+# (same patterns and gmin-stepping exception as spice::check_log) and for an OSDI load failure.
 proc varun::parallel {decks {njob 0}} {
+    set spinit [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]
+    set jobs {}
+    foreach deck $decks {
+        set dir [file dirname $deck]
+        file copy -force $spinit [file join $dir .spiceinit]
+        set log [file rootname $deck].log
+        lappend jobs [list $dir "exec ngspice -b [list [file tail $deck]]" $log ngspice]
+    }
+    varun::jobs $jobs $njob
+}
+
+# Run jobs {dir shell-command log kind} in parallel, at most NJOB at a time (default VA_JOBS, else
+# 4), each in its folder with its output to LOG. kind ngspice: the log is checked as above; kind
+# tcl: a tclsh script that fails loudly itself (non-zero exit). Every failure is collected, then
+# the run stops naming them all.
+proc varun::jobs {jobs {njob 0}} {
     if {$njob <= 0} {
         set njob [expr {[info exists ::env(VA_JOBS)] ? $::env(VA_JOBS) : 4}]
     }
-    set spinit [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]
     set ::env(OMP_NUM_THREADS) 1
-    set queue $decks; set running {}; set failed {}
+    set queue $jobs; set running {}; set failed {}
     while {[llength $queue] || [llength $running]} {
         while {[llength $running] < $njob && [llength $queue]} {
-            set queue [lassign $queue deck]
-            set dir [file dirname $deck]
-            file copy -force $spinit [file join $dir .spiceinit]
-            set log [file rootname $deck].log
-            set ch [open "|sh -c {cd [list $dir] && exec ngspice -b [list [file tail $deck]] > [list [file tail $log]] 2>&1}" r]
-            lappend running [list $ch $deck $log]
+            set queue [lassign $queue job]
+            lassign $job dir cmd log kind
+            set ch [open "|sh -c {cd [list $dir] && $cmd > [list $log] 2>&1}" r]
+            lappend running [list $ch $dir $log $kind]
         }
-        # wait for the oldest: the pipe reaches EOF when its ngspice exits
+        # wait for the oldest: the pipe reaches EOF when its process exits
         set running [lassign $running job]
-        lassign $job ch deck log
+        lassign $job ch dir log kind
         read $ch
-        if {[catch {close $ch} err]} { lappend failed "$deck: ngspice exited with an error: $err (see $log)" ; continue }
+        if {[catch {close $ch} err]} { lappend failed "$dir: job exited with an error: $err (see $log)" ; continue }
+        if {$kind ne "ngspice"} continue
         set f [open $log]; set text [read $f]; close $f
+        # as spice::check_log: a failed first homotopy that the next one completes is not a failure
+        if {[regexp {stepping completed} $text]} { regsub -all -line {^Warning: Dynamic gmin stepping failed$} $text "" text }
         foreach pat {{^Error} {[Tt]imestep too small} {no convergence} {[Ss]ingular matrix}
                      {[Ee]rror on line} {failed} {[Cc]ould not load} {[Uu]nable to find definition}} {
-            if {[regexp -line "^.*$pat.*$" $text line]} { lappend failed "$deck: '$line' (see $log)"; break }
+            if {[regexp -line "^.*$pat.*$" $text line]} { lappend failed "$log: '$line'"; break }
         }
     }
     if {[llength $failed]} { spice::die [join $failed \n] }

@@ -9,9 +9,10 @@
 *            cubic term as compression/expansion), HD3 of i(outp) at 2*VPK pp, 5 MHz, with the
 *            phase of the third harmonic against the fundamental (the sign again, dynamically),
 *            output-CM and differential output conductances, gm magnitude/phase at 40 MHz (report)
-*   bench B  the unit as a ladder termination, as benches/sky130/gm_cmerr.spice: outputs fed back
-*            to the inputs, C1 across, two further units' inputs as load; nothing holds the outputs,
-*            so their CM is the cell's own (output-CM error against the CM ground)
+*   bench B  (the unit as a ladder termination: output-CM error) is its own deck,
+*            benches/behav/agree_cmerr.spice: a termination's CM has a second, unstable equilibrium
+*            about 0.1 V below the CM ground, and solved beside every point of these sweeps it sent
+*            Newton on the Verilog-A view into a singular matrix and gmin stepping (ss_0_1v71)
 * Writes "name value" lines to @OUT@.
 * Substituted: @SECTION@ @TEMP@ @VSUP@ @VRAIL@ @VLO@ @VHI@ @DVR@ @DVC@ @GMCELL@ @CMCELL@ @ENV@ @DUT@ @OSDI@ @OUT@
 *              @VPK@ @TSTEP@ @NPER@
@@ -25,7 +26,6 @@ pre_osdi @OSDI@
 .include "@CMCELL@"
 .include "@ENV@"
 .include "@DUT@"
-* --- bench A
 Vid id 0 dc 0 sin(0 @VPK@ 5meg) ac 1
 * The inputs are referred to a buffered copy of the CM ground: an E source's output current
 * returns through its reference node, and the generator's kilo-ohm output would then carry the
@@ -39,16 +39,6 @@ XA inp inn outp outn vcmc vbs vcmg vlu vddu 0 gm_dut
 Vop outp ocm 0
 Von outn ocm 0
 Voc ocm cmo 0
-* --- bench B (its own rail ammeter, so that bench A's unit current stays its own)
-Vlb vl vlb 0
-XB tn tp tp tn vcmc vbs vcmg vlb vdd 0 gm_dut
-CB tp tn 0.844p
-XL1 tp tn l1p l1n vcmc vbs vcmg vlb vdd 0 gm_dut
-XL2 tp tn l2p l2n vcmc vbs vcmg vlb vdd 0 gm_dut
-Vl1p l1p cmo 0
-Vl1n l1n cmo 0
-Vl2p l2p cmo 0
-Vl2n l2n cmo 0
 .control
 * gm per output at the lock rail and DVR either side of it
 alter Vid dc = 0.005
@@ -109,11 +99,9 @@ let gox = -($icv - i(Vop))/0.04*1e6
 echo "gox $&gox" >> @OUT@
 alter Vop dc = 0
 alter Von dc = 0
-* bench B output CM and bench A unit current at rest
+* unit current at rest
 op
-let cme = ((v(tp) + v(tn))/2 - v(vcmg))*1e3
 let iu = i(Vlu)*1e6
-echo "cm_err $&cme" >> @OUT@
 echo "i_unit $&iu" >> @OUT@
 * gm at 40 MHz (magnitude relative to gm_lock, phase)
 ac lin 1 40e6 40e6

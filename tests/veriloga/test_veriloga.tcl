@@ -38,7 +38,7 @@ foreach c $ci_corners {
     if {[catch {vafit::read_params $pf} p]} { check va_params_$c 0 $p; continue }
     set miss [lmap n $vamodel::gm_params { expr {[dict exists $p $n] ? [continue] : $n} }]
     set hashes [vafit::read_hashes $pf]
-    check va_params_$c [expr {![llength $miss] && abs([dict get $p gm0] / 250e-6 - 1) <= 0.01 && [llength $hashes] == 6}] \
+    check va_params_$c [expr {![llength $miss] && abs([dict get $p gm0] / 250e-6 - 1) <= 0.01 && [llength $hashes] == 10}] \
         "missing: $miss; gm0 [expr {[dict exists $p gm0] ? [dict get $p gm0] : {?}}]; hashes: $hashes"
 }
 
@@ -63,25 +63,26 @@ if {$rc != 0} {
     if {[regexp -line {^FAIL } $out]} { incr fails } else { check lpf3_check_ran 0 "exit $rc without a FAIL line" }
 }
 
-# 5. agreement at the CI corners: every cell row passes; the filter rows are pending (not passed)
-#    while the transistor filter does not exist
+# 5. agreement at the CI corners: every cell row and every filter row (behavioural lpf3_elliptic.va
+#    against the transistor block, each powered up at its corner) passes
 lassign [run tclsh tcl/agree.tcl -corners $ci_corners -out $tmp/agree] rc out
 puts $out
-set tfilter [file exists cells/sky130/lpf3_elliptic.spice]
 foreach c $ci_corners {
     set rows [lsearch -all -inline -regexp [split $out \n] "^$c "]
-    set np [llength [lsearch -all -regexp $rows { pass$}]]
-    set nf [llength [lsearch -all -regexp $rows { FAIL$}]]
+    set cell [lsearch -all -inline -regexp $rows "^$c +(?!filter)"]
+    set filt [lsearch -all -inline -regexp $rows "^$c +filter"]
+    set np [llength [lsearch -all -regexp $cell { pass$}]]
+    set nf [llength [lsearch -all -regexp $cell { FAIL$}]]
     check agreement_cell_rows_$c [expr {$np >= 11 && $nf == 0}] "$np rows pass, $nf fail (see $tmp/agree)"
-}
-if {!$tfilter} {
-    check agreement_filter_rows_pending [expr {[regexp -line {^pending: no transistor lpf3_elliptic} $out] \
-        && [llength [lsearch -all -regexp [split $out \n] { PENDING$}]] == 4 * [llength $ci_corners]}] \
-        "no 'pending: no transistor lpf3_elliptic' line or not every filter row pending"
+    set np [llength [lsearch -all -regexp $filt { pass$}]]
+    set nf [llength [lsearch -all -regexp $filt { FAIL$}]]
+    check agreement_filter_rows_$c [expr {$np == 4 && $nf == 0}] \
+        "$np of 4 filter rows (passband, fc, HD3, cubic sign) pass, $nf fail (see $tmp/agree)"
 }
 check agreement_exit_code [expr {$rc == 0}] "agree.tcl exited $rc"
 
-# 6. planted fault: the flipped cubic must fail the agreement, on the sign rows
+# 6. planted fault: the flipped cubic must fail the agreement, on the cell's two sign rows (the
+#    filter rows run lpf3_elliptic.va, which the gm_cell copy does not touch, and must still pass)
 lassign [run tclsh tcl/agree.tcl -corners tt_27_1v80 -model tests/cases/gm_cell_cubic_flipped.va -out $tmp/agree_fault] rc out
 puts $out
 set lines [split $out \n]
