@@ -5,6 +5,10 @@
 # then "PASS id" / "FAIL id: why" lines (the tests read them). Exit 1 on any FAIL or missing figure.
 #   fc        MOS corners as measured; R/C sections (ll hh hl lh) as fc*R*C relative to tt:
 #             fc * (r_unit c_unit)/(r_unit c_unit at tt_27_1v80) (conditions fc_within_5pct)
+#   rej_2fc   MOS corners only: at the R/C sections the untrimmed response scales as a whole with
+#             1/(R C) (the loop sets gm = 1/R), so a fixed 80 MHz means nothing there until the trim
+#             (conditions fc_within_5pct) exists; the scaling itself is shown by fc*R*C and by
+#             the notch frequency times R C against tt (report row notch_rc)
 #   psrr      at the corners (a symmetric ladder: the figure is its symmetric bound) and, held where
 #             it means something, the worst Monte Carlo draw (mismatch)
 #   cm_err    the filter's ladder nodes 1, L and 3 in the power-up state (the cell row's limit)
@@ -40,7 +44,10 @@ proc fig {id c} {
         fc { if {$rc} { if {$rctt eq ""} { return "" }; return [expr {[dict get $m ac_fc]*[dict get $m ac_r_unit]*[dict get $m ac_c_unit]/$rctt}] }
              return [dict get $m ac_fc] }
         ripple  { return [dict get $m ac_ripple] }
-        rej_2fc { return [dict get $m ac_rej_2fc] }
+        rej_2fc { if {$rc} { return "" }; return [dict get $m ac_rej_2fc] }
+        notch_rc { if {!$rc || $rctt eq ""} { return "" }
+             set ftt [dict get $meas tt_27_1v80 ac_f_notch]
+             return [expr {100*([dict get $m ac_f_notch]*[dict get $m ac_r_unit]*[dict get $m ac_c_unit]/$rctt/$ftt - 1)}] }
         psrr    { if {$rc || ![dict exists $m ps_psrr]} { return "" }; return [dict get $m ps_psrr] }
         noise   { if {$rc || ![dict exists $m nz_noise_in]} { return "" }; return [dict get $m nz_noise_in] }
         cm_err  { return [tcl::mathfunc::max {*}[lmap k {cm_n1 cm_nl cm_out} {expr {abs([dict get $m $k])}}]] }
@@ -66,7 +73,8 @@ foreach id {gm_locked fc ripple rej_2fc psrr noise cm_err} {
 }
 lappend rows [list op_cm "op = power-up state: output CM" mV max 5 "-"] [list op_idd "op = power-up state: supply current" % max 1 "-"]
 foreach {id label unit} {hd3 "filter HD3, 0.3 Vpp diff at 5 MHz" dBc cm_exc "output CM excursion during the HD3 run" mV
-                         f_notch "notch frequency" MHz f3db "-3 dB frequency" MHz gain_dc "passband (DC) gain" dB power "power of the whole block" mW} {
+                         f_notch "notch frequency" MHz notch_rc "notch*R*C against tt (R/C sections)" % f3db "-3 dB frequency" MHz
+                         gain_dc "passband (DC) gain" dB power "power of the whole block" mW} {
     lappend rows [list $id $label $unit report - -]
 }
 set lines {}; set fails {}; set passes {}
