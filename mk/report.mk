@@ -4,7 +4,7 @@
 REPORT_PARTS = $(BUILD)/analysis/thesis_check.md $(BUILD)/analysis/sizing.md \
                $(BUILD)/analysis/elliptic.md $(LOSSY_MD) $(BUILD)/analysis/rc_spread.md \
                $(SIM_DIR)/spec_report.md $(IBIAS_MD) $(TUNE_DIR)/tune_report.md \
-               $(CAP_PLAN) $(LPF3_DIR)/lpf3_report.md
+               $(CAP_PLAN) $(LPF3_DIR)/lpf3_report.md $(VA_AGREE_TXT)
 
 ## report     build/report.md (the main job: runs every stage it needs)
 report: $(BUILD)/report.md
@@ -16,5 +16,5 @@ $(BUILD)/report.md: check spec-check $$(REPORT_PARTS) tcl/report.tcl spec/sky130
 .PHONY: datasheet
 DATASHEET := datasheet/lpf3_elliptic.md
 datasheet: $(DATASHEET)
-$(DATASHEET): $$(SIM_DIR)/spec_report.md $$(TUNE_DIR)/tune_report.md $$(LPF3_DIR)/lpf3_report.md tcl/datasheet.tcl tcl/lib/svg.tcl
+$(DATASHEET): $$(SIM_DIR)/spec_report.md $$(TUNE_DIR)/tune_report.md $$(LPF3_DIR)/lpf3_report.md $$(VA_AGREE_TXT) tcl/datasheet.tcl tcl/lib/svg.tcl
 	@tclsh tcl/datasheet.tcl datasheet "$(SIM_CORNERS)" "$(LPF3_RC)"

@@ -52,3 +52,11 @@ TEST_GROUPS += veriloga
 test-veriloga: $(VA_OSDI) $(FILTER_TSV) tests/veriloga/test_veriloga.tcl tests/cases/gm_cell_cubic_flipped.va \
                | $(VA_CI:%=veriloga/params/%.tsv)
 	$(call run_test,veriloga,tclsh tests/veriloga/test_veriloga.tcl)
+
+# main-job report part: the agreement table in its full form (written whether rows pass or not)
+VA_AGREE_TXT := $(VA_DIR)/agree_report.txt
+$(VA_AGREE_TXT): $(VA_OSDI) $(FILTER_TSV) $(VA_CI:%=veriloga/params/%.tsv) tcl/agree.tcl $(wildcard cells/sky130/*.spice) \
+                 $(wildcard benches/behav/*)
+	@mkdir -p $(@D)
+	@tclsh tcl/agree.tcl -full > $@ 2>&1; echo $$? > $(VA_DIR)/agree_report.rc
+	@test -s $@ || { echo "ERROR: $@ not written"; exit 1; }

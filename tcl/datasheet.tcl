@@ -5,7 +5,7 @@
 #   cell rows      build/sky130/<corner>/gm_*.tsv        (make corners)
 #   tuning rows    build/sky130_tune/<corner>/tune_*.tsv  (make tune)
 #   filter rows    build/sky130_lpf3/<corner>/lpf3.tsv, build/sky130_lpf3_mc (make lpf3)
-#   agreement rows build/veriloga/agree/agree.tsv         (make va-agree), if it was run
+#   agreement rows build/veriloga/agree_report.txt       (tcl/agree.tcl -full, part of the main job)
 # Writes OUTDIR/lpf3_elliptic.md, OUTDIR/lpf3_magnitude.svg, OUTDIR/lpf3_passband.svg.
 # A figure that is missing is shown as "not run", never guessed.
 # usage: datasheet.tcl OUTDIR "MOS corners" "R/C sections"
@@ -87,9 +87,25 @@ if {[file readable $ms]} {
 } else { set mcrows [list [list "Monte Carlo" "" "" "" "not run" "" "" "-"]] }
 row noise "input-referred noise" uVrms [collect $all {lpf $c nz_noise_in}] "1 kHz..40 MHz"
 row area "area of filter plus bias" mm2 {} "no layout yet"
-set ag [file join $b veriloga agree agree.tsv]
+# agreement rows: the filter rows of the agreement table (fixed columns of tcl/agree.tcl)
+set ag [file join $b veriloga agree_report.txt]
+set agv [dict create agree_passband {} agree_fc {} agree_hd3 {}]
+if {[file readable $ag]} {
+    set fh [open $ag]
+    foreach l [split [read $fh] \n] {
+        set c [string trim [string range $l 0 10]]; set q [string trim [string range $l 12 52]]
+        set diff [string trim [string range $l 100 111]]
+        if {![regexp {^-?[0-9.]+} [string map {+ ""} $diff] d]} continue
+        switch -glob -- $q {
+            "filter passband*" { dict lappend agv agree_passband [list $c $d] }
+            "filter fc*"       { dict lappend agv agree_fc [list $c [expr {abs($d)}]] }
+            "filter HD3*"      { dict lappend agv agree_hd3 [list $c [expr {abs($d)}]] }
+        }
+    }
+    close $fh
+}
 foreach {id label} {agree_passband "passband, behavioural vs transistor" agree_fc "fc, behavioural vs transistor" agree_hd3 "HD3, behavioural vs transistor"} {
-    row $id $label [dict get [lpf3::spec_row $id] unit] [expr {[file readable $ag] ? [collect {tt_27_1v80 ss_0_1v71 fs_70_1v89} [format {val [file join $::b veriloga agree agree_%%s.tsv] %s} $id]] : {}}] "tt and the extremes"
+    row $id $label [dict get [lpf3::spec_row $id] unit] [dict get $agv $id] "tt and the extremes"
 }
 # report-only figures of the block
 set rep {}
@@ -116,6 +132,10 @@ puts $f "\n## Reported figures (no limit)\n"
 puts $f "| figure | min | typ | max |"
 puts $f "|---|---|---|---|"
 foreach r $rep { puts $f "| [join $r { | }] |" }
+if {[file readable $ag]} {
+    set fh [open $ag]; set t [read $fh]; close $fh
+    puts $f "\n## View agreement (tcl/agree.tcl, full form)\n\n```\n[string trim $t]\n```"
+}
 puts $f "\n## Magnitude\n\n!\[magnitude\](lpf3_magnitude.svg)\n\n!\[passband\](lpf3_passband.svg)"
 close $f
 

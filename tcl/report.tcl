@@ -23,6 +23,10 @@ puts $o "## Specification (spec/sky130.tsv, fixed at milestone 1)\n"
 puts $o [table $spec]
 puts $o "## Operating conditions and corners (spec/conditions.tsv)\n"
 puts $o [table $cond]
-foreach p $parts { puts $o "\n---\n"; puts $o [rd $p] }
+# a plain-text part (a table printed by a checker) goes in as a code block
+foreach p $parts {
+    puts $o "\n---\n"
+    if {[file extension $p] eq ".txt"} { puts $o "## [file tail $p]\n\n```\n[string trimright [rd $p]]\n```" } else { puts $o [rd $p] }
+}
 close $o
 puts "report: $out"
