@@ -42,19 +42,20 @@ proc spice::run {deck} {
     set log [file rootname $deck].log
     set rc [catch {exec sh -c "cd [list $dir] && ngspice -b [list [file tail $deck]] > [list [file tail $log]] 2>&1"} err]
     if {$rc} { spice::die "ngspice failed on $deck (see $log): $err" }
-    spice::check_log $log
+    spice::check_log $log $deck
     return $log
 }
 
 # A log of a finished ngspice run: stop on any of its failure lines (ngspice exits 0 after a
-# failed .meas or an unconverged analysis).
-proc spice::check_log {log} {
+# failed .meas or an unconverged analysis), naming the deck (DECK, default the log's own deck).
+proc spice::check_log {log {deck ""}} {
+    if {$deck eq ""} { set deck [file rootname $log].spice }
     set f [open $log]; set text [read $f]; close $f
     # a failed first homotopy that the next one completes is a note, not a failure: ngspice still
     # prints an error line (caught here) when the operating point is not found at all
     if {[regexp {stepping completed} $text]} { regsub -all -line {^Warning: Dynamic gmin stepping failed$} $text "" text }
     foreach pat {{^Error} {[Tt]imestep too small} {no convergence} {[Ss]ingular matrix} {[Ee]rror on line} {failed}} {
-        if {[regexp -line "^.*$pat.*$" $text line]} { spice::die "'$line' (see $log)" }
+        if {[regexp -line "^.*$pat.*$" $text line]} { spice::die "$deck: '$line' (see $log)" }
     }
 }
 
