@@ -15,7 +15,7 @@ proc svg::plot {file title xlabel ylabel series {logx 1} {ymin ""} {ymax ""} {ma
     proc ::svg::X {x} [list expr [format {%s + %s*(%s)} $l $pw [expr {$logx ? "(log10(\$x) - log10($x0))/(log10($x1) - log10($x0))" : "(\$x - $x0)/($x1 - $x0)"}]]]
     proc ::svg::Y {y} [list expr [format {%s + %s*(1 - (min(max($y, %s), %s) - %s)/(%s - %s))} $t $ph $ymin $ymax $ymin $ymax $ymin]]
     set o {}
-    lappend o "<svg xmlns='http://www.w3.org/2000/svg' width='$W' height='$H' font-family='sans-serif' font-size='12'>"
+    lappend o "<svg xmlns='http://www.w3.org/2000/svg' width='$W' height='$H' font-family='DejaVu Sans, sans-serif' font-size='12'>"
     lappend o "<rect width='$W' height='$H' fill='white'/>"
     lappend o "<text x='[expr {$W/2}]' y='22' text-anchor='middle' font-size='14'>$title</text>"
     # grid: decades (log) or 10 divisions, y every nice step
@@ -50,8 +50,10 @@ proc svg::plot {file title xlabel ylabel series {logx 1} {ymin ""} {ymax ""} {ma
     foreach s $series {
         lassign $s label colour sx sy
         set pts {}
-        foreach x $sx y $sy { lappend pts "[format %.1f [X $x]],[format %.1f [Y $y]]" }
-        lappend o "<polyline fill='none' stroke='$colour' stroke-width='1.5' points='[join $pts { }]'/>"
+        foreach x $sx y $sy { lappend pts "[format %.1f [X $x]] [format %.1f [Y $y]]" }
+        lappend o "<path fill='none' stroke='$colour' stroke-width='1.5' d='M [join $pts { L }]'/>"
+        # unlabelled series (the grey background corners) get no legend entry
+        if {$label eq ""} continue
         lappend o "<line x1='[expr {$l + $pw - 150}]' y1='[expr {$ly - 4}]' x2='[expr {$l + $pw - 130}]' y2='[expr {$ly - 4}]' stroke='$colour' stroke-width='2'/>"
         lappend o "<text x='[expr {$l + $pw - 125}]' y='$ly'>$label</text>"
         incr ly 15
