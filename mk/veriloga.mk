@@ -53,10 +53,13 @@ test-veriloga: $(VA_OSDI) $(FILTER_TSV) tests/veriloga/test_veriloga.tcl tests/c
                | $(VA_CI:%=veriloga/params/%.tsv)
 	$(call run_test,veriloga,tclsh tests/veriloga/test_veriloga.tcl)
 
-# main-job report part: the agreement table in its full form (written whether rows pass or not)
+# main-job report part: the agreement table in its full form. A miss is a row the datasheet shows
+# as FAIL, so make goes on; a run that stopped before comparing every corner wrote no rows file,
+# and that fails here.
 VA_AGREE_TXT := $(VA_DIR)/agree_report.txt
+VA_AGREE_TSV := $(VA_DIR)/agree_rows.tsv
 $(VA_AGREE_TXT): $(VA_OSDI) $(FILTER_TSV) $(VA_CI:%=veriloga/params/%.tsv) tcl/agree.tcl $(wildcard cells/sky130/*.spice) \
                  $(wildcard benches/behav/*)
 	@mkdir -p $(@D)
-	@tclsh tcl/agree.tcl -full > $@ 2>&1; echo $$? > $(VA_DIR)/agree_report.rc
-	@test -s $@ || { echo "ERROR: $@ not written"; exit 1; }
+	@tclsh tcl/agree.tcl -full -tsv $(VA_AGREE_TSV) > $@ 2>&1 || test -s $(VA_AGREE_TSV) || \
+	  { cat $@; echo "ERROR: tcl/agree.tcl stopped before comparing every corner (see $@)"; rm -f $@; exit 1; }

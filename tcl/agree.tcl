@@ -15,23 +15,25 @@
 # Prints one table (both values, difference, limit, status) and exits non-zero on any miss.
 # Limits: agree_passband, agree_fc, agree_hd3 from spec/sky130.tsv; the cell's gm and CM rows have
 # no spec row and use the limits set below, with their reasons.
-# usage: agree.tcl ?-corners "C ..."? ?-model GM.va? ?-out DIR? ?-full?
+# usage: agree.tcl ?-corners "C ..."? ?-model GM.va? ?-out DIR? ?-full? ?-tsv FILE?
+#   -tsv    also write the spec rows (corner, id, |difference|, limit, status) to FILE, once every
+#           corner has been compared (a run that stops early leaves no FILE)
 #   -model  a different gm_cell model (the planted-fault copy in tests/cases/)
 #   -full   finer AC/transient steps (the default is the short form CI runs)
 source [file join [file dirname [info script]] va_lpf3.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 set opt [dict create -corners "" -model [file join $root veriloga gm_cell.va] \
-             -out [file join $root build veriloga agree] -full 0]
+             -out [file join $root build veriloga agree] -full 0 -tsv ""]
 set rest $argv
 while {[llength $rest]} {
     set rest [lassign $rest k]
     switch -- $k {
         -full { dict set opt -full 1 }
-        -corners - -model - -out {
+        -corners - -model - -out - -tsv {
             if {![llength $rest]} { spice::die "option $k needs a value" }
             set rest [lassign $rest v]; dict set opt $k $v
         }
-        default { spice::die "unknown option '$k' (usage: agree.tcl ?-corners \"C ...\"? ?-model GM.va? ?-out DIR? ?-full?)" }
+        default { spice::die "unknown option '$k' (usage: agree.tcl ?-corners \"C ...\"? ?-model GM.va? ?-out DIR? ?-full? ?-tsv FILE?)" }
     }
 }
 set short [expr {![dict get $opt -full]}]
@@ -147,7 +149,12 @@ foreach c $corners {
 varun::parallel $decks
 
 # --- comparison
-set rows {}; set nfail 0
+set rows {}; set nfail 0; set specrows {}
+if {[dict get $opt -tsv] ne ""} { file delete -force [dict get $opt -tsv] }
+# a figure held against a spec row (agree_*): kept numerically for the datasheet
+proc specrow {corner id diff limit} {
+    lappend ::specrows [list $corner $id [expr {abs($diff)}] $limit [expr {abs($diff) <= $limit ? "pass" : "FAIL"}]]
+}
 proc row {corner qty b t diff limit status} {
     lappend ::rows [list $corner $qty $b $t $diff $limit $status]
     if {$status eq "FAIL"} { incr ::nfail }
@@ -212,12 +219,15 @@ foreach c $corners {
     foreach f $fgb x $hgb y $hgt {
         if {$f <= $fct && abs($x - $y) > $dmax} { set dmax [expr {abs($x - $y)}]; set fmax $f }
     }
+    specrow $c agree_passband $dmax $LIM_PASSBAND
     row $c "filter passband |H| 1 MHz..fc (max diff)" "-" "-" [format "%.3f dB @%.1fM" $dmax [expr {$fmax / 1e6}]] \
         "$LIM_PASSBAND dB" [expr {$dmax <= $LIM_PASSBAND ? "pass" : "FAIL"}]
     set d [expr {100 * ([dict get $ab fc] / [dict get $at fc] - 1)}]
+    specrow $c agree_fc $d $LIM_FC
     row $c "filter fc (MHz)" [format %.3f [dict get $ab fc]] [format %.3f [dict get $at fc]] \
         [format "%+.2f %%" $d] "$LIM_FC %" [expr {abs($d) <= $LIM_FC ? "pass" : "FAIL"}]
     set d [expr {[dict get $hb hd3] - [dict get $ht hd3]}]
+    specrow $c agree_hd3 $d $LIM_HD3
     row $c "filter HD3 0.3 Vpp 5 MHz (dBc)" [format %.2f [dict get $hb hd3]] [format %.2f [dict get $ht hd3]] \
         [format "%+.2f dB" $d] "$LIM_HD3 dB" [expr {abs($d) <= $LIM_HD3 ? "pass" : "FAIL"}]
     lassign [h3_sign $hb] hsb hpb; lassign [h3_sign $ht] hst hpt
@@ -246,4 +256,10 @@ puts [format $fmt corner quantity behavioural transistor difference limit status
 foreach r $rows { puts [format $fmt {*}$r] }
 foreach n $notes { puts $n }
 puts "agreement: $nfail miss(es)"
+if {[dict get $opt -tsv] ne ""} {
+    set f [open [dict get $opt -tsv] w]
+    puts $f "corner\tid\tabs_diff\tlimit\tstatus"
+    foreach r $specrows { puts $f [join $r \t] }
+    close $f
+}
 exit [expr {$nfail > 0}]

@@ -5,7 +5,7 @@
 #   cell rows      build/sky130/<corner>/gm_*.tsv        (make corners)
 #   tuning rows    build/sky130_tune/<corner>/tune_*.tsv  (make tune)
 #   filter rows    build/sky130_lpf3/<corner>/lpf3.tsv, build/sky130_lpf3_mc (make lpf3)
-#   agreement rows build/veriloga/agree_report.txt       (tcl/agree.tcl -full, part of the main job)
+#   agreement rows build/veriloga/agree_rows.tsv, agree_report.txt (tcl/agree.tcl -full -tsv, main job)
 # Writes OUTDIR/lpf3_elliptic.md, OUTDIR/lpf3_magnitude.svg, OUTDIR/lpf3_passband.svg.
 # A figure that is missing is shown as "not run", never guessed.
 # usage: datasheet.tcl OUTDIR "MOS corners" "R/C sections"
@@ -78,31 +78,31 @@ row psrr "PSRR at 1 MHz, nominal devices" dB [collect $all {lpf $c ps_psrr}] "sy
 set ms [file join $b sky130_lpf3_mc lpf3_mc_summary.tsv]
 if {[file readable $ms]} {
     set m [lpf3::read_tsv $ms]
-    set mcrows [list [list "PSRR at 1 MHz under mismatch (dB)" "tt_mm, [dict get $m runs] draws" 30 30 [fmt [dict get $m psrr_worst]] [fmt [dict get $m psrr_mean]] "-" \
-        [expr {[dict get $m psrr_worst] >= 30 ? "PASS" : "FAIL"}]]]
+    # the limits in force are the corner rows' own (spec/sky130.tsv psrr and fc)
+    set sp [lpf3::spec_row psrr]; set sf [lpf3::spec_row fc]
+    lassign [dict get $sf limit] flo fhi
+    set mcrows [list [list "PSRR at 1 MHz under mismatch (dB)" "tt_mm, [dict get $m runs] draws" [dict get $sp brief] [dict get $sp limit] \
+        [fmt [dict get $m psrr_worst]] [fmt [dict get $m psrr_mean]] "-" \
+        [expr {[dict get $m psrr_worst] >= [dict get $sp limit] ? "PASS" : "FAIL"}]]]
     if {[dict exists $m fc_min]} {
-        lappend mcrows [list "fc under mismatch (MHz)" "tt_mm, [dict get $m runs] draws, sigma [fmt [dict get $m fc_sigma]]" "40 within 5%" 38..42 \
+        lappend mcrows [list "fc under mismatch (MHz)" "tt_mm, [dict get $m runs] draws, sigma [fmt [dict get $m fc_sigma]]" [dict get $sf brief] $flo..$fhi \
             [fmt [dict get $m fc_min]] [fmt [dict get $m fc_mean]] [fmt [dict get $m fc_max]] \
-            [expr {[dict get $m fc_none] == 0 && [dict get $m fc_min] >= 38 && [dict get $m fc_max] <= 42 ? "PASS" : "FAIL"}]]
+            [expr {[dict get $m fc_none] == 0 && [dict get $m fc_min] >= $flo && [dict get $m fc_max] <= $fhi ? "PASS" : "FAIL"}]]
     }
     lappend mcrows [list "input-referred offset (uV)" "tt_mm, sigma [fmt [dict get $m offset_sigma]]" - - "-" [fmt [dict get $m offset_mean]] "[fmt [dict get $m offset_worst]] (worst magnitude)" report]
 } else { set mcrows [list [list "Monte Carlo" "" "" "" "not run" "" "" "-"]] }
 row noise "input-referred noise" uVrms [collect $all {lpf $c nz_noise_in}] "1 kHz..40 MHz"
 row area "area of filter plus bias" mm2 {} "no layout yet"
-# agreement rows: the filter rows of the agreement table (fixed columns of tcl/agree.tcl)
+# agreement rows: the spec rows agree.tcl -tsv wrote (|difference| per corner)
 set ag [file join $b veriloga agree_report.txt]
+set agt [file join $b veriloga agree_rows.tsv]
 set agv [dict create agree_passband {} agree_fc {} agree_hd3 {}]
-if {[file readable $ag]} {
-    set fh [open $ag]
-    foreach l [split [read $fh] \n] {
-        set c [string trim [string range $l 0 10]]; set q [string trim [string range $l 12 52]]
-        set diff [string trim [string range $l 100 111]]
-        if {![regexp {^-?[0-9.]+} [string map {+ ""} $diff] d]} continue
-        switch -glob -- $q {
-            "filter passband*" { dict lappend agv agree_passband [list $c $d] }
-            "filter fc*"       { dict lappend agv agree_fc [list $c [expr {abs($d)}]] }
-            "filter HD3*"      { dict lappend agv agree_hd3 [list $c [expr {abs($d)}]] }
-        }
+if {[file readable $agt]} {
+    set fh [open $agt]
+    foreach l [lrange [split [string trim [read $fh]] \n] 1 end] {
+        lassign [split $l \t] c id d
+        if {![dict exists $agv $id] || ![spice::finite $d]} { spice::die "$agt: bad line '$l'" }
+        dict lappend agv $id [list $c $d]
     }
     close $fh
 }

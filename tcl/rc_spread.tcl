@@ -5,6 +5,7 @@
 # DIR/rc_meas.tsv is written only when every case ran: a section the kit does not define, an ngspice
 # error, a failed .meas or a missing RESULT line stops the run with a non-zero exit naming the case.
 
+source [file join [file dirname [info script]] lib spice.tcl]
 proc die {msg} { puts stderr "rc_spread: ERROR: $msg"; exit 1 }
 
 set opt(-deck) ""; set opt(-out) ""; set opt(-sections) ""; set opt(-temps) ""; set opt(-j) 1
@@ -74,10 +75,10 @@ proc finish {name dir chan} {
         lappend errors "$name: ngspice failed ($msg); see $dir/ngspice.log"
         return
     }
+    # the project's failure lines of an ngspice log (tcl/lib/spice.tcl)
+    set bad [spice::log_failure [file join $dir ngspice.log]]
+    if {$bad ne ""} { lappend errors "$name: '[string trim $bad]' in $dir/ngspice.log" }
     foreach line [split $out \n] {
-        if {[regexp {failed!} $line] || [regexp -nocase {^\s*error} $line]} {
-            lappend errors "$name: '[string trim $line]' in $dir/ngspice.log"
-        }
         if {[regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> k v]} { set results($name,$k) $v }
     }
     foreach k $wanted {

@@ -23,7 +23,7 @@ proc varun::compile {va outdir} {
 }
 
 # Run decks in parallel, at most NJOB at a time; every log is checked for ngspice's failure lines
-# (same patterns and gmin-stepping exception as spice::check_log) and for an OSDI load failure.
+# (spice::log_failure, which also catches an OSDI load failure).
 proc varun::parallel {decks {njob 0}} {
     set spinit [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]
     set jobs {}
@@ -59,13 +59,8 @@ proc varun::jobs {jobs {njob 0}} {
         read $ch
         if {[catch {close $ch} err]} { lappend failed "$dir: job exited with an error: $err (see $log)" ; continue }
         if {$kind ne "ngspice"} continue
-        set f [open $log]; set text [read $f]; close $f
-        # as spice::check_log: a failed first homotopy that the next one completes is not a failure
-        if {[regexp {stepping completed} $text]} { regsub -all -line {^Warning: Dynamic gmin stepping failed$} $text "" text }
-        foreach pat {{^Error} {[Tt]imestep too small} {no convergence} {[Ss]ingular matrix}
-                     {[Ee]rror on line} {failed} {[Cc]ould not load} {[Uu]nable to find definition}} {
-            if {[regexp -line "^.*$pat.*$" $text line]} { lappend failed "$log: '$line'"; break }
-        }
+        set line [spice::log_failure $log]
+        if {$line ne ""} { lappend failed "$log: '$line'" }
     }
     if {[llength $failed]} { spice::die [join $failed \n] }
 }

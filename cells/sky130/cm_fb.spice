@@ -25,8 +25,9 @@
 * node CM down. Loop: the node's CM (grounded MIM halves, about 1.6 pF a side, CM conductance about
 * 90 uS: a pole near 9 MHz) and vcmc; vcmc is made dominant by Cc (MIM 30x30 um, about 1.8 pF) and a
 * small tail (1 uA): the compensation capacitance needed scales with the pair's gm, not with the
-* amplifier's gain. A 2 uA step into one side of node L settles in 0.2..0.5 us without ringing at
-* tt, ss/0 C, sf/0 C and fs/70 C (closing note of #5).
+* amplifier's gain. A 2 uA step into one side of node L settled in 0.2..0.5 us without ringing at
+* tt, ss/0 C, sf/0 C and fs/70 C in a one-off design run; no bench in benches/ repeats it yet, so
+* the loop's stability is held only indirectly (node CM rows of check_lpf3 at every corner).
 .subckt cm_fb outp outn vcm vcmc ibias vdd gnd
 XN9  tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.12 l=1 nf=1
 XN7a a outp tail tail sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 nf=1

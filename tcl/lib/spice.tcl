@@ -46,17 +46,25 @@ proc spice::run {deck} {
     return $log
 }
 
-# A log of a finished ngspice run: stop on any of its failure lines (ngspice exits 0 after a
-# failed .meas or an unconverged analysis), naming the deck (DECK, default the log's own deck).
+# The first failure line of a finished ngspice log, or "" (ngspice exits 0 after a failed .meas,
+# an unconverged analysis or a model it could not load). A failed first homotopy that the next one
+# completes is a note, not a failure: ngspice still prints an error line (caught here) when the
+# operating point is not found at all.
+proc spice::log_failure {log} {
+    set f [open $log]; set text [read $f]; close $f
+    if {[regexp {stepping completed} $text]} { regsub -all -line {^Warning: Dynamic gmin stepping failed$} $text "" text }
+    foreach pat {{^Error} {[Tt]imestep too small} {no convergence} {[Ss]ingular matrix} {[Ee]rror on line} {failed}
+                 {[Cc]ould not load} {[Uu]nable to find definition}} {
+        if {[regexp -line "^.*$pat.*$" $text line]} { return $line }
+    }
+    return ""
+}
+
+# Stop on a failure line of LOG, naming the deck (DECK, default the log's own deck).
 proc spice::check_log {log {deck ""}} {
     if {$deck eq ""} { set deck [file rootname $log].spice }
-    set f [open $log]; set text [read $f]; close $f
-    # a failed first homotopy that the next one completes is a note, not a failure: ngspice still
-    # prints an error line (caught here) when the operating point is not found at all
-    if {[regexp {stepping completed} $text]} { regsub -all -line {^Warning: Dynamic gmin stepping failed$} $text "" text }
-    foreach pat {{^Error} {[Tt]imestep too small} {no convergence} {[Ss]ingular matrix} {[Ee]rror on line} {failed}} {
-        if {[regexp -line "^.*$pat.*$" $text line]} { spice::die "$deck: '$line' (see $log)" }
-    }
+    set line [spice::log_failure $log]
+    if {$line ne ""} { spice::die "$deck: '$line' (see $log)" }
 }
 
 # Read "name value" lines written by the deck's .control block; every expected name must hold a number.

@@ -26,8 +26,9 @@ proc write {name header parts} {
 set lpf [body lpf3_elliptic]; set int [body integrator]; set gmu [body gm_unit]
 
 write half_nmos_intL "* PLANTED FAULT (tests/lpf3/test_lpf3.tcl): lpf3_elliptic with the input NMOS M2/M6 at half width
-* (8 um, 8 fingers) in both gm_units of integrator L only (the gyrator's inductor node). The tuning
-* loop locks its own replica, so nothing corrects that integrator's gm: the ripple row must fail.
+* (8 um, 8 fingers) in both gm_units of integrator L only (the gyrator's inductor node). The issue
+* asks the ripple row to fail; it does not (0.18 dB at tt): the current-fed local rail restores the
+* integrator's gm to within 2 %. Listed open in tests/known_open.tsv (#5).
 * Written by tests/cases/lpf3_faults.tcl from the cells." [list \
     [plant $lpf {(?n)^(XiL .*) integrator (nu=)} {\1 integrator_half_nmos \2} 1] \
     [plant [rename $int integrator integrator_half_nmos] {(?n) gm_unit$} { gm_unit_half_nmos} 2] \

@@ -24,8 +24,8 @@ Pins: inp inn outp outn vcm vdd vss (vcm is the block's CM ground, an output). E
 | input-referred noise (uVrms) | 1 kHz..40 MHz | 150 | 150 | 462.8 | 514.7 | 588.1 | FAIL at 45 of 45 |
 | area of filter plus bias | no layout yet | 0.03 | 0.03 | not run |  |  | - |
 | passband, behavioural vs transistor (dB) | tt and the extremes | 0.5 | 0.5 | 0.017 | 0.055 | 0.063 | PASS 3 |
-| fc, behavioural vs transistor (%) | tt and the extremes | 3 | 3 | 0.600 | 0.89 | 1.31 | PASS 3 |
-| HD3, behavioural vs transistor (dB) | tt and the extremes | 3 | 3 | 0.270 | 0.39 | 1.06 | PASS 3 |
+| fc, behavioural vs transistor (%) | tt and the extremes | 3 | 3 | 0.596 | 0.895 | 1.31 | PASS 3 |
+| HD3, behavioural vs transistor (dB) | tt and the extremes | 3 | 3 | 0.265 | 0.389 | 1.06 | PASS 3 |
 | PSRR at 1 MHz under mismatch (dB) | tt_mm, 30 draws | 30 | 30 | 22.99 | 34.68 | - | FAIL |
 | fc under mismatch (MHz) | tt_mm, 30 draws, sigma 14.15 | 40 within 5% | 38..42 | 6.09 | 37.78 | 59.69 | FAIL |
 | input-referred offset (uV) | tt_mm, sigma 22649.9 | - | - | - | -4828.0 | 49522.7 (worst magnitude) | report |
