@@ -14,7 +14,6 @@ LPF3_ALL    := $(SIM_CORNERS) $(LPF3_RC)
 LPF3_CI     := $(SIM_CI)
 LPF3_MC     := $(BUILD)/sky130_lpf3_mc
 LPF3_MCS    := $(BUILD)/sky130_lpf3_mc_short
-LPF3_FAULTS := half_nmos_intL vcmc_gnd_int1 rail_open_int3
 LPF3_DEPS   := $(wildcard cells/sky130/*.spice) $(wildcard benches/sky130/lpf3_*) benches/behav/lpf3_ac.spice \
                benches/behav/lpf3_hd3.spice benches/behav/dut_lpf3_transistor.inc tcl/lpf3_corner.tcl \
                tcl/lib/lpf3.tcl tcl/lib/spice.tcl
@@ -25,9 +24,17 @@ $(LPF3_DIR)/%/lpf3.tsv: $(LPF3_DEPS)
 	@tclsh tcl/lpf3_corner.tcl $* $(@D)
 $(LPF3_SHORT)/%/lpf3.tsv: $(LPF3_DEPS)
 	@tclsh tcl/lpf3_corner.tcl $* $(@D) -short
-# planted faults (tests/cases/lpf3_<fault>.spice replaces the block's netlist), typical, quick form
-$(BUILD)/sky130_lpf3_fault_%/tt_27_1v80/lpf3.tsv: tests/cases/lpf3_%.spice $(LPF3_DEPS)
-	@tclsh tcl/lpf3_corner.tcl tt_27_1v80 $(@D) -short -quick -fault lpf3_elliptic=$<
+# planted faults (tests/cases/lpf3_<fault>.spice replaces the block's netlist), quick form, at every
+# CI corner (make needs one pattern rule per corner: a rule has one stem). The half-width NMOS fault
+# is held at all three (the current-fed rail hides it at tt); the others at typical.
+define lpf3_fault_rule
+$$(BUILD)/sky130_lpf3_fault_%/$(1)/lpf3.tsv: tests/cases/lpf3_%.spice $$(LPF3_DEPS)
+	@tclsh tcl/lpf3_corner.tcl $(1) $$(@D) -short -quick -fault lpf3_elliptic=$$<
+endef
+$(foreach c,$(LPF3_CI),$(eval $(call lpf3_fault_rule,$(c))))
+LPF3_FAULT_TSV := $(LPF3_CI:%=$(BUILD)/sky130_lpf3_fault_half_nmos_intL/%/lpf3.tsv) \
+                  $(BUILD)/sky130_lpf3_fault_vcmc_gnd_int1/tt_27_1v80/lpf3.tsv \
+                  $(BUILD)/sky130_lpf3_fault_rail_open_int3/tt_27_1v80/lpf3.tsv
 $(LPF3_MC)/lpf3_mc_summary.tsv: $(LPF3_DEPS) tcl/lpf3_mc.tcl
 	@tclsh tcl/lpf3_mc.tcl $(@D) -runs 30 -jobs $(NPROC)
 $(LPF3_MCS)/lpf3_mc_summary.tsv: $(LPF3_DEPS) tcl/lpf3_mc.tcl
@@ -58,6 +65,6 @@ cap-plan: $(CAP_PLAN)
 
 TEST_GROUPS += lpf3
 test-lpf3: $(LPF3_CI:%=$(LPF3_SHORT)/%/lpf3.tsv) $(LPF3_MCS)/lpf3_mc_summary.tsv \
-           $(LPF3_FAULTS:%=$(BUILD)/sky130_lpf3_fault_%/tt_27_1v80/lpf3.tsv) $(CAP_PLAN) tests/lpf3/test_lpf3.tcl
+           $(LPF3_FAULT_TSV) $(CAP_PLAN) tests/lpf3/test_lpf3.tcl
 	$(call run_test,lpf3,tclsh tests/lpf3/test_lpf3.tcl $(LPF3_SHORT) "$(LPF3_CI)" $(LPF3_MCS) $(BUILD))
 

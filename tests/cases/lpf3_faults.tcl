@@ -26,9 +26,10 @@ proc write {name header parts} {
 set lpf [body lpf3_elliptic]; set int [body integrator]; set gmu [body gm_unit]
 
 write half_nmos_intL "* PLANTED FAULT (tests/lpf3/test_lpf3.tcl): lpf3_elliptic with the input NMOS M2/M6 at half width
-* (8 um, 8 fingers) in both gm_units of integrator L only (the gyrator's inductor node). The issue
-* asks the ripple row to fail; it does not (0.18 dB at tt): the current-fed local rail restores the
-* integrator's gm to within 2 %. Listed open in tests/known_open.tsv (#5).
+* (8 um, 8 fingers) in both gm_units of integrator L only (the gyrator's inductor node), run at the
+* three CI corners. The in-situ gm row must fail (at ss_0_1v71, where the pass device is a switch
+* and the rail cannot make up the weak cells' current). The issue also asks the ripple row to fail;
+* it does not (0.17..0.29 dB): listed open in tests/known_open.tsv (#5).
 * Written by tests/cases/lpf3_faults.tcl from the cells." [list \
     [plant $lpf {(?n)^(XiL .*) integrator (nu=)} {\1 integrator_half_nmos \2} 1] \
     [plant [rename $int integrator integrator_half_nmos] {(?n) gm_unit$} { gm_unit_half_nmos} 2] \
