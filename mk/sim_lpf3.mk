@@ -3,7 +3,8 @@
 #   make lpf3          all corners of spec/conditions.tsv + the R/C sections, 30 MC draws, then
 #                      build/sky130_lpf3/lpf3_report.md (the rows against the table)
 #   make lpf3-short    the CI corners, short form, 8 MC draws
-#   make lpf3-mc       the Monte Carlo alone (build/sky130_lpf3_mc/lpf3_mc_summary.tsv)
+#   make lpf3-mc       the Monte Carlo alone (build/sky130_lpf3_mc/lpf3_mc_summary.tsv) and that of
+#                      one gm_unit (build/sky130_gm_mc/gm_mc_summary.tsv: offset, gm spread)
 #   make cap-plan      node parasitics measured, capacitor plan against the netlist
 # One folder per corner (build/sky130_lpf3[_short]/<corner>/lpf3.tsv), each ngspice run beside a
 # copy of the kit spinit; corners run in parallel (make -j).
@@ -14,6 +15,7 @@ LPF3_ALL    := $(SIM_CORNERS) $(LPF3_RC)
 LPF3_CI     := $(SIM_CI)
 LPF3_MC     := $(BUILD)/sky130_lpf3_mc
 LPF3_MCS    := $(BUILD)/sky130_lpf3_mc_short
+GM_MC       := $(BUILD)/sky130_gm_mc
 LPF3_DEPS   := $(wildcard cells/sky130/*.spice) $(wildcard benches/sky130/lpf3_*) benches/behav/lpf3_ac.spice \
                benches/behav/lpf3_hd3.spice benches/behav/dut_lpf3_transistor.inc tcl/lpf3_corner.tcl \
                tcl/lib/lpf3.tcl tcl/lib/spice.tcl
@@ -39,6 +41,12 @@ $(LPF3_MC)/lpf3_mc_summary.tsv: $(LPF3_DEPS) tcl/lpf3_mc.tcl
 	@tclsh tcl/lpf3_mc.tcl $(@D) -runs 30 -jobs $(NPROC)
 $(LPF3_MCS)/lpf3_mc_summary.tsv: $(LPF3_DEPS) tcl/lpf3_mc.tcl
 	@tclsh tcl/lpf3_mc.tcl $(@D) -runs 8 -jobs 2
+# one gm_unit under mismatch at the typical lock rail: the causes of the block's fc spread
+$(GM_MC)/gm_mc_summary.tsv: $(SIM_DIR)/$(SIM_TYP)/gm_lock.tsv $(SIM_DEPS) benches/sky130/gm_mc.spice tcl/gm_mc.tcl
+	@tclsh tcl/gm_mc.tcl $(@D) $< -runs 30
+# where the fc spread comes from: the ideal ladder with the measured unit and lock-rail spreads
+$(GM_MC)/mc_fc.md: $(GM_MC)/gm_mc_summary.tsv $(LPF3_MC)/lpf3_mc_summary.tsv analysis/mc_fc.py analysis/elliptic.py $(VENV)/.stamp
+	@cd analysis && ../$(PY) mc_fc.py ../$(GM_MC)/gm_mc_summary.tsv ../$(LPF3_MC)/lpf3_mc_summary.tsv ../$@
 $(CAP_PLAN): $(LPF3_DEPS) tcl/cap_plan.tcl $(FILTER_TSV)
 	@tclsh tcl/cap_plan.tcl $(@D) > /dev/null
 	@test -s $@ || { echo "ERROR: $@ not written"; exit 1; }
@@ -47,8 +55,9 @@ $(CAP_PLAN): $(LPF3_DEPS) tcl/cap_plan.tcl $(FILTER_TSV)
 lpf3: $(LPF3_DIR)/lpf3_report.md
 	@cat $(LPF3_DIR)/lpf3_report.txt
 # the report is written whether rows pass or not (the main job shows failing rows)
-$(LPF3_DIR)/lpf3_report.md: $(LPF3_ALL:%=$(LPF3_DIR)/%/lpf3.tsv) $(LPF3_MC)/lpf3_mc_summary.tsv tcl/check_lpf3.tcl spec/sky130.tsv
-	@tclsh tcl/check_lpf3.tcl -dir $(LPF3_DIR) -corners "$(LPF3_ALL)" -mc $(LPF3_MC) -md $@ > $(LPF3_DIR)/lpf3_report.txt; \
+$(LPF3_DIR)/lpf3_report.md: $(LPF3_ALL:%=$(LPF3_DIR)/%/lpf3.tsv) $(LPF3_MC)/lpf3_mc_summary.tsv $(GM_MC)/gm_mc_summary.tsv $(GM_MC)/mc_fc.md \
+                            tcl/check_lpf3.tcl spec/sky130.tsv
+	@tclsh tcl/check_lpf3.tcl -dir $(LPF3_DIR) -corners "$(LPF3_ALL)" -mc $(LPF3_MC) -unitmc $(GM_MC) -md $@ > $(LPF3_DIR)/lpf3_report.txt; \
 	  echo $$? > $(LPF3_DIR)/lpf3_report.rc
 	@test -s $@ || { echo "ERROR: $@ not written"; exit 1; }
 
@@ -56,8 +65,8 @@ $(LPF3_DIR)/lpf3_report.md: $(LPF3_ALL:%=$(LPF3_DIR)/%/lpf3.tsv) $(LPF3_MC)/lpf3
 lpf3-short: $(LPF3_CI:%=$(LPF3_SHORT)/%/lpf3.tsv) $(LPF3_MCS)/lpf3_mc_summary.tsv
 	@tclsh tcl/check_lpf3.tcl -dir $(LPF3_SHORT) -corners "$(LPF3_CI)" -mc $(LPF3_MCS)
 
-## lpf3-mc    Monte Carlo of the block (30 draws, tt_mm, fixed seeds)
-lpf3-mc: $(LPF3_MC)/lpf3_mc_summary.tsv
+## lpf3-mc    Monte Carlo of the block (30 draws, tt_mm, fixed seeds) and of one gm_unit
+lpf3-mc: $(LPF3_MC)/lpf3_mc_summary.tsv $(GM_MC)/gm_mc_summary.tsv $(GM_MC)/mc_fc.md
 
 ## cap-plan   capacitor plan from the measured node parasitics (build/filter/cap_plan/cap_plan.md)
 cap-plan: $(CAP_PLAN)

@@ -16,11 +16,11 @@
 #             worst of them; every unit must be locked, not only the tuning loop's replica
 #   op_state  designer's check: the DC solution of the benches (from the power-up nodeset) is the
 #             power-up state: output CM within 5 mV, supply current within 1 %
-# usage: check_lpf3.tcl -dir DIR -corners "C ..." ?-mc MCDIR? ?-md FILE?
+# usage: check_lpf3.tcl -dir DIR -corners "C ..." ?-mc MCDIR? ?-unitmc GMMCDIR? ?-md FILE?
 source [file join [file dirname [info script]] lib lpf3.tcl]
-set opt [dict create -dir "" -corners "" -mc "" -md ""]
+set opt [dict create -dir "" -corners "" -mc "" -md "" -unitmc ""]
 foreach {k v} $argv { if {![dict exists $opt $k]} { spice::die "unknown option '$k'" }; dict set opt $k $v }
-if {[dict get $opt -dir] eq "" || [dict get $opt -corners] eq ""} { spice::die "usage: check_lpf3.tcl -dir DIR -corners \"C ...\" ?-mc MCDIR? ?-md FILE?" }
+if {[dict get $opt -dir] eq "" || [dict get $opt -corners] eq ""} { spice::die "usage: check_lpf3.tcl -dir DIR -corners \"C ...\" ?-mc MCDIR? ?-unitmc GMMCDIR? ?-md FILE?" }
 set corners [dict get $opt -corners]
 set meas [dict create]; set missing {}
 foreach c $corners {
@@ -125,6 +125,19 @@ if {[dict get $opt -mc] ne ""} {
         [format "mean %s sigma %s worst %s" [fmt [dict get $ms psrr_mean]] [fmt [dict get $ms psrr_sigma]] [fmt [dict get $ms psrr_worst]]] $st]
     lappend mclines [list mc_offset "input-referred offset ($n draws)" uV "-" report \
         [format "mean %s sigma %s worst |%s|" [fmt [dict get $ms offset_mean]] [fmt [dict get $ms offset_sigma]] [fmt [dict get $ms offset_worst]]] report]
+    # where the fc spread comes from: the common part follows the tuning loop's lock rail
+    lappend mclines [list mc_vlr "lock rail under mismatch ($n draws)" V "-" report \
+        [format "mean %s sigma %s mV" [fmt [dict get $ms vlr_mean]] [fmt [dict get $ms vlr_sigma_mV]]] report]
+}
+# one gm_unit under mismatch (tcl/gm_mc.tcl): its offset against the loop's 39 mV test voltage and
+# its gm spread are the two causes of the fc spread above
+if {[dict get $opt -unitmc] ne ""} {
+    set us [lpf3::read_tsv [file join [dict get $opt -unitmc] gm_mc_summary.tsv]]
+    set n [dict get $us runs]
+    lappend mclines [list mc_unit_vos "gm_unit input offset ($n draws)" mV "-" report \
+        [format "mean %s sigma %s worst |%s|" [fmt [dict get $us vos_mean]] [fmt [dict get $us vos_sigma]] [fmt [dict get $us vos_worst]]] report]
+    lappend mclines [list mc_unit_gm "gm_unit gm, fixed rail ($n draws)" uA/V "-" report \
+        [format "mean %s sigma %s %% min %s max %s" [fmt [dict get $us gm_mean]] [fmt [dict get $us gm_sigma_pct]] [fmt [dict get $us gm_min]] [fmt [dict get $us gm_max]]] report]
 }
 set out {}
 lappend out "Filter block lpf3_elliptic: figures against spec/sky130.tsv (brief's figure beside the limit in force)"

@@ -90,7 +90,14 @@ if {[file readable $ms]} {
             [expr {[dict get $m fc_none] == 0 && [dict get $m fc_min] >= $flo && [dict get $m fc_max] <= $fhi ? "PASS" : "FAIL"}]]
     }
     lappend mcrows [list "input-referred offset (uV)" "tt_mm, sigma [fmt [dict get $m offset_sigma]]" - - "-" [fmt [dict get $m offset_mean]] "[fmt [dict get $m offset_worst]] (worst magnitude)" report]
+    lappend mcrows [list "tuning-loop lock rail (V)" "tt_mm, sigma [fmt [dict get $m vlr_sigma_mV]] mV" - - "-" [fmt [dict get $m vlr_mean]] "-" report]
 } else { set mcrows [list [list "Monte Carlo" "" "" "" "not run" "" "" "-"]] }
+set us [file join $b sky130_gm_mc gm_mc_summary.tsv]
+if {[file readable $us]} {
+    set u [lpf3::read_tsv $us]
+    lappend mcrows [list "gm_unit input offset (mV)" "tt_mm, [dict get $u runs] draws, sigma [fmt [dict get $u vos_sigma]]" - - "-" [fmt [dict get $u vos_mean]] "[fmt [dict get $u vos_worst]] (worst magnitude)" report]
+    lappend mcrows [list "gm_unit gm at a fixed rail (uA/V)" "tt_mm, sigma [fmt [dict get $u gm_sigma_pct]] %" - - [fmt [dict get $u gm_min]] [fmt [dict get $u gm_mean]] [fmt [dict get $u gm_max]] report]
+}
 row noise "input-referred noise" uVrms [collect $all {lpf $c nz_noise_in}] "1 kHz..40 MHz"
 row area "area of filter plus bias" mm2 {} "no layout yet"
 # agreement rows: the spec rows agree.tcl -tsv wrote (|difference| per corner)

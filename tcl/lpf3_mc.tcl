@@ -3,9 +3,9 @@
 # 27 C, 1.80 V): NRUN runs split over JOBS ngspice processes, process j drawing with the fixed
 # seed SEED+j (setseed; the same seeds give the same draws on every machine). Every run starts its
 # DC solution from the nominal power-up state (lpf3::startup at tt_27_1v80, run here first).
-# Writes OUTDIR/lpf3_mc.tsv (one row per run: seed run offset fc psrr gain_dc vcm cm_out i_vdd) and
+# Writes OUTDIR/lpf3_mc.tsv (one row per run: seed run offset fc psrr gain_dc vcm cm_out i_vdd vlr) and
 # OUTDIR/lpf3_mc_summary.tsv ("name value": mean, sigma and worst of offset, fc, psrr; count of runs
-# without a ripple-band edge). A run whose operating point is not physical stops the script.
+# without a ripple-band edge; mean and sigma of the lock rail vlr). A run whose operating point is not physical stops the script.
 # usage: lpf3_mc.tcl OUTDIR ?-runs N? ?-jobs J? ?-seed S?
 source [file join [file dirname [info script]] lib lpf3.tcl]
 set ::env(OMP_NUM_THREADS) 1
@@ -43,9 +43,9 @@ foreach job $jobs {
     set f [open [file join $outdir lpf3_mc_$seed.txt]]; set lines [lrange [split [string trim [read $f]] \n] 1 end]; close $f
     if {[llength $lines] != $n} { spice::die "lpf3_mc_$seed: [llength $lines] runs written, $n expected" }
     foreach l $lines {
-        if {[llength $l] != 8} { spice::die "lpf3_mc_$seed: bad line '$l'" }
-        lassign $l run ofs fc ps g vc cm idd
-        foreach v [list $ofs $fc $ps $g $vc $cm $idd] { if {![spice::finite $v]} { spice::die "lpf3_mc_$seed run $run: '$l' not finite" } }
+        if {[llength $l] != 9} { spice::die "lpf3_mc_$seed: bad line '$l'" }
+        lassign $l run ofs fc ps g vc cm idd vlr
+        foreach v [list $ofs $fc $ps $g $vc $cm $idd $vlr] { if {![spice::finite $v]} { spice::die "lpf3_mc_$seed run $run: '$l' not finite" } }
         if {$vc < 0.3 || $vc > 1.2 || $idd <= 0 || $idd > 10000} {
             spice::die "lpf3_mc_$seed run $run: operating point not physical (vcm $vc V, supply $idd uA)"
         }
@@ -53,7 +53,7 @@ foreach job $jobs {
     }
 }
 set f [open [file join $outdir lpf3_mc.tsv] w]
-puts $f "seed\trun\toffset_uV\tfc_MHz\tpsrr_dB\tgain_dc_dB\tvcm_V\tcm_out_mV\ti_vdd_uA"
+puts $f "seed\trun\toffset_uV\tfc_MHz\tpsrr_dB\tgain_dc_dB\tvcm_V\tcm_out_mV\ti_vdd_uA\tvlr_V"
 foreach r $rows { puts $f [join $r \t] }
 close $f
 proc stats {vals} {
@@ -73,6 +73,8 @@ if {[llength $fcs]} {
     lassign [stats $fcs] m s; puts $f "fc_mean $m"; puts $f "fc_sigma $s"
     puts $f "fc_min [tcl::mathfunc::min {*}$fcs]"; puts $f "fc_max [tcl::mathfunc::max {*}$fcs]"
 }
+set vls [lmap r $rows {lindex $r 9}]
+lassign [stats $vls] m s; puts $f "vlr_mean $m"; puts $f "vlr_sigma_mV [expr {1e3 * $s}]"
 lassign [stats $pss] m s; puts $f "psrr_mean $m"; puts $f "psrr_sigma $s"; puts $f "psrr_worst [tcl::mathfunc::min {*}$pss]"
 close $f
 set f [open [file join $outdir lpf3_mc_summary.tsv]]; puts [read $f]; close $f

@@ -8,7 +8,10 @@
 *   psrr    1 V AC on the outer rail against the differential output at 1 MHz, relative to the
 *           passband gain at 1 MHz (dB): under mismatch the supply reaches the differential output
 *   gain_dc passband gain at 100 kHz (dB); vcm (V) and the output CM error cm_out (mV); i_vdd (uA)
-* Writes one line per run to @OUT@: run offset fc psrr gain_dc vcm cm_out i_vdd
+*   vlr     the tuning loop's locked replica rail (V): every integrator rail follows it, so its
+*           spread is the common (global) part of the gm error, the replica's offset against its
+*           test voltage It*Rt; what fc does beyond it is the units' own (local) mismatch
+* Writes one line per run to @OUT@: run offset fc psrr gain_dc vcm cm_out i_vdd vlr
 * Substituted: @SECTION@ (tt_mm) @TEMP@ @VSUP@ @DUT@ @OUT@ @SEED@ @NRUN@ @AP@ @FSEARCH@ @PPD@
 .lib "@PDKLIB@" @SECTION@
 .temp @TEMP@
@@ -22,7 +25,7 @@ Clp outp 0 20f
 Cln outn 0 20f
 .control
 setseed @SEED@
-echo "run offset fc psrr gain_dc vcm cm_out i_vdd" > @OUT@
+echo "run offset fc psrr gain_dc vcm cm_out i_vdd vlr" > @OUT@
 let run = 0
 dowhile run < @NRUN@
   mc_source
@@ -35,6 +38,8 @@ dowhile run < @NRUN@
   set cmos = "$&cmo"
   set vcs = "$&vc"
   set idds = "$&idd"
+  let vlr = v(x1.xf.vlr)
+  set vlrs = "$&vlr"
   ac dec @PPD@ 1e5 1e8
   let hdb = db(v(outp) - v(outn))
   meas ac hdc find hdb at=1e5
@@ -61,7 +66,7 @@ dowhile run < @NRUN@
   set pss = "$&ps"
   let rn = run
   set rns = "$&rn"
-  echo "$rns $ofss $fcs $pss $hdcs $vcs $cmos $idds" >> @OUT@
+  echo "$rns $ofss $fcs $pss $hdcs $vcs $cmos $idds $vlrs" >> @OUT@
   let run = run + 1
 end
 quit
