@@ -37,8 +37,10 @@ $(foreach c,$(LPF3_CI),$(eval $(call lpf3_fault_rule,$(c))))
 LPF3_FAULT_TSV := $(LPF3_CI:%=$(BUILD)/sky130_lpf3_fault_half_nmos_intL/%/lpf3.tsv) \
                   $(BUILD)/sky130_lpf3_fault_vcmc_gnd_int1/tt_27_1v80/lpf3.tsv \
                   $(BUILD)/sky130_lpf3_fault_rail_open_int3/tt_27_1v80/lpf3.tsv
+# the job count is fixed, not the machine's: process j draws from seed 4242+j, so the split of the
+# runs over processes decides which draws the figures are (8 on any machine: the same 30 draws)
 $(LPF3_MC)/lpf3_mc_summary.tsv: $(LPF3_DEPS) tcl/lpf3_mc.tcl
-	@tclsh tcl/lpf3_mc.tcl $(@D) -runs 30 -jobs $(NPROC)
+	@tclsh tcl/lpf3_mc.tcl $(@D) -runs 30 -jobs 8
 $(LPF3_MCS)/lpf3_mc_summary.tsv: $(LPF3_DEPS) tcl/lpf3_mc.tcl
 	@tclsh tcl/lpf3_mc.tcl $(@D) -runs 8 -jobs 2
 # one gm_unit under mismatch at the typical lock rail: the causes of the block's fc spread

@@ -59,7 +59,7 @@ echo "gm_locked $&gmv" >> @OUT@
 echo "rt_ohm $&rt" >> @OUT@
 echo "gm_rt $&gmr" >> @OUT@
 echo "* locked state of tune_lock at the end of its run" > @NODESET@
-foreach n vlr vls vg vgx vcm ics icm2 icm3 icm4 vcmc_s xbt.ip1 xbt.ip2 xbt.ip3 xbt.ip4 xbt.in1 xbt.in2 xbt.in3 xbt.in4 xbt.rtop xbt.icmt xbt.iampt xbt.iampv xbt.xtl.x1 xbt.xtl.a xbt.xtl.tail xbt.xtl.vcmc_r xbt.xtl.xr.v1 xbt.xtl.xr.v2 xbt.xtl.xr.v3 xbt.xtl.xr.v4 xbt.xtl.xcmr.r1 xbt.xtl.xcmr.r2 xbt.xtl.xcmr.vs xbt.xtl.xcmr.a xbt.xtl.xcmr.tail xbt.xvg.vbal xbt.xvg.a1 xbt.xvg.a2 xbt.xvg.b1 xbt.xvg.b2 xbt.xvg.m1 xbt.xvg.m2 xbt.xvg.t1 xbt.xvg.t2 xcs.r1 xcs.r2 xcs.vs xcs.a xcs.tail xbt.xref.vp xbt.xref.vn xbt.xref.vnc xbt.xref.vpc xbt.xref.x xbt.xref.n1s xbt.xref.n2s xbt.xref.rm xbt.xref.p1s xbt.xref.p2s
+foreach n vlr vls vg vgx vcm ics icm2 icm3 icm4 vcmc_s xbt.ip1 xbt.ip2 xbt.ip3 xbt.ip4 xbt.in1 xbt.in2 xbt.in3 xbt.in4 xbt.rtop xbt.icmt xbt.iampt xbt.iampv xbt.xtl.x1 xbt.xtl.a xbt.xtl.tail xbt.xtl.nb xbt.xtl.vcmc_r xbt.xtl.xr.v1 xbt.xtl.xr.v2 xbt.xtl.xr.v3 xbt.xtl.xr.v4 xbt.xtl.xcmr.r1 xbt.xtl.xcmr.r2 xbt.xtl.xcmr.vs xbt.xtl.xcmr.a xbt.xtl.xcmr.tail xbt.xvg.vbal xbt.xvg.a1 xbt.xvg.a2 xbt.xvg.b1 xbt.xvg.b2 xbt.xvg.m1 xbt.xvg.m2 xbt.xvg.t1 xbt.xvg.t2 xcs.r1 xcs.r2 xcs.vs xcs.a xcs.tail xbt.xref.vp xbt.xref.vn xbt.xref.vnc xbt.xref.vpc xbt.xref.x xbt.xref.n1s xbt.xref.n2s xbt.xref.rm xbt.xref.p1s xbt.xref.p2s
   let nsw = v($n)
   let nsv = nsw[length(nsw)-1]
   echo ".nodeset v($n)=$&nsv" >> @NODESET@

@@ -31,20 +31,32 @@
 * the reference's unit, gave 3.94 kOhm and gm 254 uA/V, which the slow cold corner could not reach
 * below its 1.65 V rail limit): gm = 250 uA/V nominal, dV = 39 mV, small against the 0.15 V peak the cell is held linear for.
 *
-* Loop amplifier (two stages, not in any signal path): PMOS pair XA1/XA2 (L = 1 um; inputs outn_r,
-* outp_r at the CM ground, 0.63..0.85 V, too low for an NMOS pair and its tail), NMOS mirror load
-* XA3/XA4, with a quarter-size tail (2.45 uA: a small input-pair gm sets a low loop bandwidth with
-* a modest Cc), then NMOS common source XA5 (8x XA4: the 4x-tail load current at XA4's current
-* density, no systematic offset) with a PMOS current-source load XA6 (1x the iamp diode). Sign: gm too low ->
-* outp_r falls below outn_r -> x1 rises -> vg falls -> pass current and vlr rise -> gm rises.
+* Loop amplifier (two stages, not in any signal path), referenced to vdd where it drives vg:
+* NMOS pair XA1/XA2 (lvt, L = 1 um; inputs outn_r, outp_r at the CM ground, 0.63..0.85 V: at
+* about 1.2 uA a side the pair's sources sit near 0.3 V, room for the tail XAt) with a PMOS mirror
+* load XA3/XA4 from vdd and a quarter-size tail (2.45 uA: a small input-pair gm sets a low loop
+* bandwidth with a modest Cc); then PMOS common source XA5 from vdd (8x XA4: the stage-2 current at
+* XA4's current density, no systematic offset) with an NMOS current-sink load XA6 (4x the tail).
+* The NMOS bias (tail, sink) comes from the iamp sink through XAm (a quarter copy of the iamp
+* diode XAb) into the diode XAn. Sign: gm too low -> outp_r falls below outn_r -> XA2 conducts
+* less -> x1 rises -> XA5 conducts less -> vg falls -> pass current and vlr rise -> gm rises.
+* Why this way round (revised in #5, supply rejection): the first design had a PMOS pair, an NMOS
+* mirror and an NMOS common source XA5 to vss. Above the loop's dominant pole the Miller capacitor
+* makes the second stage a diode, so vg was held to vss through 1/gm(XA5): every pass device saw
+* the outer-rail ripple in full on its Vsg and the local rails followed vdd by 1.0 V/V at 1 MHz
+* (tune_psrr: a locked cell 3 dB). Under mismatch each cell's offset current follows its rail, and
+* the filter's worst Monte Carlo draw had 23 dB of PSRR against 30. With XA5 a PMOS from vdd the
+* same diode action ties vg to vdd: the pass devices keep their Vsg and the rails move only by the
+* pass devices' output conductance (tune_psrr 24..26 dB at tt and fs/70 C; 9 dB at ss/0 C/1.71 V,
+* where the pass device is a switch in triode and its rail follows vdd whatever its gate does).
 * Static accuracy: the error voltage between outp_r and outn_r is (gm*dV - Io)/gout, with gout the
-* replica's output conductance with XRo (about 70 uS), so a 1 % gm error is only 1.4 mV there; the two stages
-* (about 60 dB) keep the amplifier's share of it below 1 mV over the vg range.
+* replica's output conductance with XRo (about 70 uS), so a 1 % gm error is only 1.4 mV there; the
+* two stages (43..62 dB of loop gain at DC over the CI corners) keep the amplifier's share small.
 * Compensation: Miller capacitor Cc (MIM, 32x32 um, 2 pF) from vg to x1 makes x1 the dominant
 * pole; the rail vlr (rail_pass output, loaded by the replica and its CM loop, with its MIM
 * decoupling) and the replica's output nodes are the non-dominant poles. Cf from vg to vdd (MIM)
-* makes the pass gates follow the outer rail above the loop bandwidth, so that supply ripple does
-* not reach Vsg of the pass devices there (rail PSRR).
+* adds to the pass gates' own Cgs to vdd. (A 9x Cf, a 3x Cc or a 4x lower amplifier current moved
+* the worst Monte Carlo draw by 0.1..0.7 dB: left as they were.)
 .subckt tune_loop vdd vss vcm vg vlr it itsnk iosrc iosnk icm iamp
 * test resistor: Rt/2 from it to vcm and Rt/2 from vcm to itsnk, 8 units in parallel each
 XRp1 it vcm vss sky130_fd_pr__res_xhigh_po_0p69 l=5.1
@@ -79,16 +91,20 @@ Xcmr vcm vcmc_r vbs_r vlr vdd icm vss cm_replica
 * 13..18 dB and the unity-gain frequency to 18 MHz (phase margin -40 deg); this restores the
 * loop gain of the compensation below.
 XRo  iosnk iosrc vss sky130_fd_pr__res_xhigh_po_0p69 l=5.1
-* loop amplifier, stage 1: tail mirror from the iamp sink, PMOS pair, NMOS mirror load
+* loop amplifier: bias. The iamp sink sets a PMOS diode; a quarter copy feeds the NMOS diode of the
+* tail and of the second stage's load
 XAb  iamp iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
-XAt  tail iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 nf=1
-XA1  a iosrc tail tail sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
-XA2  x1 iosnk tail tail sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
-XA3  a a vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
-XA4  x1 a vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
-* stage 2: common source with a current-source load (1x the iamp copy, 4x the tail)
-XA5  vg x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=8
-XA6  vg iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
+XAm  nb iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 nf=1
+XAn  nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
+* stage 1: NMOS pair (inputs at the CM ground), PMOS mirror load referenced to vdd
+XAt  tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
+XA1  a iosrc tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2
+XA2  x1 iosnk tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2
+XA3  a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 nf=1
+XA4  x1 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 nf=1
+* stage 2: PMOS common source from vdd (8x XA4), NMOS current-sink load (4x the tail)
+XA5  vg x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.4 l=1 nf=8
+XA6  vg nb vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=1 nf=4
 XCc  vg x1 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCf  vdd vg sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends tune_loop

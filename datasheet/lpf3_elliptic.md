@@ -6,9 +6,9 @@ Pins: inp inn outp outn vcm vdd vss (vcm is the block's CM ground, an output). E
 
 | parameter | conditions | brief | limit | min | typ | max | status, corners |
 |---|---|---|---|---|---|---|---|
-| locked gm, tuning loop's served cell (uA/V) | served rail, loop closed | 250 within 5% | 237.5..262.5 | 248.5 | 250.9 | 254.1 | PASS 45 |
-| locked gm, filter units in situ (uA/V) | ga1 ga3 gb1 gb3 of the block, the unit furthest from 250 | 250 within 5% | 237.5..262.5 | 247.0 | 249.3 | 252.7 | PASS 45 |
-| gm*R against tt (%) | R/C sections ll hh hl lh | gm tracks 1/R | -5..5 | -0.107 | - | 0.198 | PASS 4 |
+| locked gm, tuning loop's served cell (uA/V) | served rail, loop closed | 250 within 5% | 237.5..262.5 | 248.2 | 250.5 | 254.1 | PASS 45 |
+| locked gm, filter units in situ (uA/V) | ga1 ga3 gb1 gb3 of the block, the unit furthest from 250 | 250 within 5% | 237.5..262.5 | 246.7 | 248.9 | 252.7 | PASS 45 |
+| gm*R against tt (%) | R/C sections ll hh hl lh | gm tracks 1/R | -5..5 | -0.150 | - | 0.245 | PASS 4 |
 | untuned gm (uA/V) | tt lock rail held fixed | reported beside locked gm | report | 43.86 | 250.0 | 725.5 | report 45 |
 | unit current (local + outer rail) (uA) |  | 250 | 300 | 199.0 | 234.5 | 289.2 | PASS 45 |
 | gm -3 dB frequency (GHz) |  | 1 | 1 | 1.13 | 1.17 | 1.24 | PASS 45 |
@@ -16,31 +16,34 @@ Pins: inp inn outp outn vcm vdd vss (vcm is the block's CM ground, an output). E
 | CMRR per output (dB) | 1 MHz | 40 | 40 | 46.09 | 55.91 | 75.68 | PASS 45 |
 | output CM error, unit as termination (mV) |  | 30 | 30 | 0.022 | 0.272 | 527.6 | FAIL at 4 of 45 |
 | filter node CM error (nodes 1, L, 3) (mV) | power-up state | 30 | 30 | 1.73 | 4.09 | 6.42 | PASS 45 |
-| cut-off (ripple-band edge) (MHz) | MOS corners | 40 within 5% | 38..42 | 38.26 | 39.81 | 40.92 | PASS 45 |
-| fc*R*C against tt (MHz) | R/C sections | 40 within 5% | 38..42 | 38.74 | - | 40.35 | PASS 4 |
+| cut-off (ripple-band edge) (MHz) | MOS corners | 40 within 5% | 38..42 | 38.22 | 39.75 | 40.90 | PASS 45 |
+| fc*R*C against tt (MHz) | R/C sections | 40 within 5% | 38..42 | 38.65 | - | 40.30 | PASS 4 |
 | passband ripple (dB) | 1 MHz..fc | 0.5 | 0.5 | 0.096 | 0.114 | 0.191 | PASS 45 |
-| rejection at 80 MHz (dB) |  | 25 | 25 | 25.80 | 27.44 | 28.11 | PASS 45 |
-| PSRR at 1 MHz, nominal devices (dB) | symmetric: a bound | 30 | 30 | 214.8 | 225.2 | 231.7 | PASS 45 |
-| input-referred noise (uVrms) | 1 kHz..40 MHz | 150 | 150 | 462.8 | 514.7 | 588.1 | FAIL at 45 of 45 |
+| rejection at 80 MHz (dB) |  | 25 | 25 | 25.82 | 27.38 | 28.01 | PASS 45 |
+| PSRR at 1 MHz, nominal devices (dB) | symmetric: a bound | 30 | 30 | 217.7 | 229.6 | 232.4 | PASS 45 |
+| input-referred noise (uVrms) | 1 kHz..40 MHz | 150 | 150 | 462.9 | 515.3 | 588.6 | FAIL at 45 of 45 |
 | area of filter plus bias | no layout yet | 0.03 | 0.03 | not run |  |  | - |
-| passband, behavioural vs transistor (dB) | tt and the extremes | 0.5 | 0.5 | 0.017 | 0.055 | 0.063 | PASS 3 |
-| fc, behavioural vs transistor (%) | tt and the extremes | 3 | 3 | 0.596 | 0.895 | 1.31 | PASS 3 |
-| HD3, behavioural vs transistor (dB) | tt and the extremes | 3 | 3 | 0.265 | 0.389 | 1.06 | PASS 3 |
-| PSRR at 1 MHz under mismatch (dB) | tt_mm, 30 draws | 30 | 30 | 22.99 | 34.68 | - | FAIL |
-| fc under mismatch (MHz) | tt_mm, 30 draws, sigma 14.15 | 40 within 5% | 38..42 | 6.09 | 37.78 | 59.69 | FAIL |
-| input-referred offset (uV) | tt_mm, sigma 22649.9 | - | - | - | -4828.0 | 49522.7 (worst magnitude) | report |
+| passband, behavioural vs transistor (dB) | tt and the extremes | 0.5 | 0.5 | 0.018 | 0.054 | 0.063 | PASS 3 |
+| fc, behavioural vs transistor (%) | tt and the extremes | 3 | 3 | 0.639 | 1.06 | 1.24 | PASS 3 |
+| HD3, behavioural vs transistor (dB) | tt and the extremes | 3 | 3 | 0.286 | 0.405 | 1.08 | PASS 3 |
+| PSRR at 1 MHz under mismatch (dB) | tt_mm, 30 draws | 30 | 30 | 31.58 | 38.26 | - | PASS |
+| fc under mismatch (MHz) | tt_mm, 30 draws, sigma 14.70 | 40 within 5% | 38..42 | 5.57 | 39.01 | 63.28 | FAIL |
+| input-referred offset (uV) | tt_mm, sigma 24515.1 | - | - | - | -9217.8 | 61116.6 (worst magnitude) | report |
+| tuning-loop lock rail (V) | tt_mm, sigma 61.39 mV | - | - | - | 1.28 | - | report |
+| gm_unit input offset (mV) | tt_mm, 30 draws, sigma 9.81 | - | - | - | 0.520 | 21.74 (worst magnitude) | report |
+| gm_unit gm at a fixed rail (uA/V) | tt_mm, sigma 3.22 % | - | - | 234.3 | 251.9 | 268.3 | report |
 
 ## Reported figures (no limit)
 
 | figure | min | typ | max |
 |---|---|---|---|
 | passband gain (dB) | -7.48 | -7.22 | -7.08 |
-| -3 dB frequency (MHz) | 50.63 | 51.57 | 52.41 |
-| notch (MHz) | 77.09 | 78.34 | 79.62 |
-| filter HD3, 0.3 Vpp at 5 MHz (dBc) | -49.33 | -40.28 | -37.51 |
-| output CM excursion in that run (mV) | 7.56 | 9.28 | 11.11 |
-| input noise density at 1 MHz (nV/rtHz) | 70.24 | 78.06 | 89.02 |
-| power of the block (mW) | 3.92 | 4.85 | 6.27 |
+| -3 dB frequency (MHz) | 50.58 | 51.49 | 52.38 |
+| notch (MHz) | 77.09 | 78.16 | 79.62 |
+| filter HD3, 0.3 Vpp at 5 MHz (dBc) | -49.31 | -40.26 | -37.50 |
+| output CM excursion in that run (mV) | 7.58 | 9.31 | 11.12 |
+| input noise density at 1 MHz (nV/rtHz) | 70.26 | 78.12 | 89.07 |
+| power of the block (mW) | 3.93 | 4.86 | 6.28 |
 
 ## View agreement (tcl/agree.tcl, full form)
 
@@ -62,18 +65,18 @@ tt_27_1v80  diff. output conductance gox (uS)         10.47                  10.
 tt_27_1v80  unit current (uA)                         47.116                 47.101                 +0.015 uA          -          report
 tt_27_1v80  gm at 40 MHz (uA/V)                       249.846                249.839                +0.007 uA/V        -          report
 tt_27_1v80  gm phase at 40 MHz (deg)                  -2.525                 -2.512                 -0.013 deg         -          report
-tt_27_1v80  filter passband |H| 1 MHz..fc (max diff)  -                      -                      0.055 dB @1.0M     0.5 dB     pass
-tt_27_1v80  filter fc (MHz)                           40.170                 39.814                 +0.89 %            3 %        pass
-tt_27_1v80  filter HD3 0.3 Vpp 5 MHz (dBc)            -40.70                 -40.31                 -0.39 dB           3 dB       pass
-tt_27_1v80  filter cubic sign: H3 phase (deg)         -22.7 compression      -28.0 compression      same               same sign  pass
-tt_27_1v80  filter DC gain (dB)                       -7.279                 -7.224                 -0.055 dB          -          report
+tt_27_1v80  filter passband |H| 1 MHz..fc (max diff)  -                      -                      0.054 dB @1.0M     0.5 dB     pass
+tt_27_1v80  filter fc (MHz)                           40.170                 39.748                 +1.06 %            3 %        pass
+tt_27_1v80  filter HD3 0.3 Vpp 5 MHz (dBc)            -40.70                 -40.29                 -0.41 dB           3 dB       pass
+tt_27_1v80  filter cubic sign: H3 phase (deg)         -22.7 compression      -27.9 compression      same               same sign  pass
+tt_27_1v80  filter DC gain (dB)                       -7.279                 -7.224                 -0.054 dB          -          report
 tt_27_1v80  filter ripple 1 MHz..fc (dB)              0.136                  0.114                  +0.021 dB          -          report
-tt_27_1v80  filter rejection at 80 MHz (dB)           27.093                 27.439                 -0.346 dB          -          report
-tt_27_1v80  filter notch (MHz)                        78.524                 78.343                 +0.181 MHz         -          report
-tt_27_1v80  filter vcm output (V)                     0.7143                 0.7173                 -3.0 mV            -          report
+tt_27_1v80  filter rejection at 80 MHz (dB)           27.093                 27.379                 -0.287 dB          -          report
+tt_27_1v80  filter notch (MHz)                        78.524                 78.163                 +0.361 MHz         -          report
+tt_27_1v80  filter vcm output (V)                     0.7143                 0.7170                 -2.8 mV            -          report
 tt_27_1v80  filter output CM - vcm, op (mV)           0.00                   4.09                   -4.09 mV           -          report
 tt_27_1v80  filter output CM excursion, tran (mV)     3.3                    9.3                    -6.0 mV            -          report
-tt_27_1v80  filter supply current (uA)                1735.8                 2697.1                 -961.2 uA          -          report
+tt_27_1v80  filter supply current (uA)                1735.8                 2699.9                 -964.1 uA          -          report
 ss_0_1v71   gm at rail -50 mV (uA/V)                  203.66                 203.67                 -0.00 %            2.0 %      pass
 ss_0_1v71   gm at lock rail (uA/V)                    250.01                 249.99                 +0.01 %            2.0 %      pass
 ss_0_1v71   gm at rail +50 mV (uA/V)                  302.63                 302.63                 +0.00 %            2.0 %      pass
@@ -88,18 +91,18 @@ ss_0_1v71   diff. output conductance gox (uS)         9.11                   9.1
 ss_0_1v71   unit current (uA)                         41.995                 41.996                 -0.001 uA          -          report
 ss_0_1v71   gm at 40 MHz (uA/V)                       249.845                249.865                -0.020 uA/V        -          report
 ss_0_1v71   gm phase at 40 MHz (deg)                  -2.505                 -2.456                 -0.049 deg         -          report
-ss_0_1v71   filter passband |H| 1 MHz..fc (max diff)  -                      -                      0.017 dB @1.0M     0.5 dB     pass
-ss_0_1v71   filter fc (MHz)                           41.166                 40.922                 +0.60 %            3 %        pass
-ss_0_1v71   filter HD3 0.3 Vpp 5 MHz (dBc)            -49.69                 -49.43                 -0.27 dB           3 dB       pass
+ss_0_1v71   filter passband |H| 1 MHz..fc (max diff)  -                      -                      0.018 dB @40.9M    0.5 dB     pass
+ss_0_1v71   filter fc (MHz)                           41.166                 40.905                 +0.64 %            3 %        pass
+ss_0_1v71   filter HD3 0.3 Vpp 5 MHz (dBc)            -49.69                 -49.41                 -0.29 dB           3 dB       pass
 ss_0_1v71   filter cubic sign: H3 phase (deg)         -27.7 compression      -35.2 compression      same               same sign  pass
 ss_0_1v71   filter DC gain (dB)                       -7.116                 -7.099                 -0.017 dB          -          report
 ss_0_1v71   filter ripple 1 MHz..fc (dB)              0.210                  0.191                  +0.018 dB          -          report
-ss_0_1v71   filter rejection at 80 MHz (dB)           26.887                 27.197                 -0.310 dB          -          report
-ss_0_1v71   filter notch (MHz)                        78.886                 78.886                 +0.000 MHz         -          report
-ss_0_1v71   filter vcm output (V)                     0.7913                 0.7931                 -1.8 mV            -          report
+ss_0_1v71   filter rejection at 80 MHz (dB)           26.887                 27.187                 -0.300 dB          -          report
+ss_0_1v71   filter notch (MHz)                        78.886                 78.705                 +0.181 MHz         -          report
+ss_0_1v71   filter vcm output (V)                     0.7913                 0.7930                 -1.8 mV            -          report
 ss_0_1v71   filter output CM - vcm, op (mV)           0.00                   1.73                   -1.73 mV           -          report
 ss_0_1v71   filter output CM excursion, tran (mV)     4.4                    8.3                    -4.0 mV            -          report
-ss_0_1v71   filter supply current (uA)                1476.7                 2293.6                 -816.9 uA          -          report
+ss_0_1v71   filter supply current (uA)                1476.7                 2298.1                 -821.4 uA          -          report
 fs_70_1v89  gm at rail -50 mV (uA/V)                  206.73                 206.73                 -0.00 %            2.0 %      pass
 fs_70_1v89  gm at lock rail (uA/V)                    249.99                 249.98                 +0.00 %            2.0 %      pass
 fs_70_1v89  gm at rail +50 mV (uA/V)                  297.27                 297.28                 -0.00 %            2.0 %      pass
@@ -115,17 +118,17 @@ fs_70_1v89  unit current (uA)                         52.246                 52.
 fs_70_1v89  gm at 40 MHz (uA/V)                       249.829                249.709                +0.120 uA/V        -          report
 fs_70_1v89  gm phase at 40 MHz (deg)                  -2.755                 -2.899                 +0.144 deg         -          report
 fs_70_1v89  filter passband |H| 1 MHz..fc (max diff)  -                      -                      0.063 dB @1.0M     0.5 dB     pass
-fs_70_1v89  filter fc (MHz)                           40.182                 39.662                 +1.31 %            3 %        pass
-fs_70_1v89  filter HD3 0.3 Vpp 5 MHz (dBc)            -40.32                 -39.26                 -1.06 dB           3 dB       pass
-fs_70_1v89  filter cubic sign: H3 phase (deg)         -12.8 compression      -16.9 compression      same               same sign  pass
+fs_70_1v89  filter fc (MHz)                           40.182                 39.688                 +1.24 %            3 %        pass
+fs_70_1v89  filter HD3 0.3 Vpp 5 MHz (dBc)            -40.32                 -39.24                 -1.08 dB           3 dB       pass
+fs_70_1v89  filter cubic sign: H3 phase (deg)         -12.8 compression      -16.8 compression      same               same sign  pass
 fs_70_1v89  filter DC gain (dB)                       -7.263                 -7.200                 -0.063 dB          -          report
 fs_70_1v89  filter ripple 1 MHz..fc (dB)              0.192                  0.174                  +0.017 dB          -          report
-fs_70_1v89  filter rejection at 80 MHz (dB)           26.051                 25.814                 +0.237 dB          -          report
-fs_70_1v89  filter notch (MHz)                        77.983                 77.090                 +0.893 MHz         -          report
-fs_70_1v89  filter vcm output (V)                     0.7949                 0.7975                 -2.6 mV            -          report
-fs_70_1v89  filter output CM - vcm, op (mV)           0.00                   5.40                   -5.40 mV           -          report
-fs_70_1v89  filter output CM excursion, tran (mV)     2.7                    9.8                    -7.0 mV            -          report
-fs_70_1v89  filter supply current (uA)                1943.7                 3022.2                 -1078.5 uA         -          report
+fs_70_1v89  filter rejection at 80 MHz (dB)           26.051                 25.839                 +0.212 dB          -          report
+fs_70_1v89  filter notch (MHz)                        77.983                 77.268                 +0.715 MHz         -          report
+fs_70_1v89  filter vcm output (V)                     0.7949                 0.7976                 -2.7 mV            -          report
+fs_70_1v89  filter output CM - vcm, op (mV)           0.00                   5.41                   -5.41 mV           -          report
+fs_70_1v89  filter output CM excursion, tran (mV)     2.7                    9.8                    -7.1 mV            -          report
+fs_70_1v89  filter supply current (uA)                1943.7                 3035.6                 -1091.9 uA         -          report
 agreement: 0 miss(es)
 ```
 
