@@ -18,7 +18,8 @@ SIM_OUTSIDE := $(foreach s,tt ss ff sf fs,$(s)_-40_1v80 $(s)_85_1v80)
 SIM_CELLS   := cells/sky130/gm_unit.spice cells/sky130/cm_replica.spice
 SIM_TCL     := tcl/corner.tcl tcl/lib/spice.tcl
 SIM_LOCKDEP := $(SIM_CELLS) $(SIM_TCL) benches/sky130/gm_env.inc benches/sky130/gm_lock.spice
-SIM_DEPS    := $(SIM_LOCKDEP) $(wildcard benches/sky130/gm_*.spice)
+SIM_DEPS    := $(SIM_LOCKDEP) $(filter-out benches/sky130/gm_mc.spice,$(wildcard benches/sky130/gm_*.spice))
+# (gm_mc.spice is the Monte Carlo of sim_lpf3.mk, not a corner bench: an edit of it reruns no corner)
 SIM_SPEC    := spec/sky130.tsv spec/conditions.tsv tcl/check_spec.tcl
 # planted faults (tests/cases): copies of gm_unit that the spec check must catch
 SIM_FAULTS  := half_nmos pmos_body_rail
