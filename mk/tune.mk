@@ -24,6 +24,16 @@ $(TUNE_SHORTD)/%/tune.stamp: $(TUNE_DEPS)
 $(TUNE_FAULTD)/%/tune.stamp: $(TUNE_DEPS) tests/cases/rail_pass_open_drain.spice
 	@tclsh tcl/tune_corner.tcl $* $(@D) -short -rpserved tests/cases/rail_pass_open_drain.spice && touch $@
 
+# planted fault: tune_loop with its loop-gain resistor opened (tests/cases): the loop oscillates
+TUNE_FAULTRO := $(BUILD)/sky130_tune_fault_ro_open
+$(TUNE_FAULTRO)/%/tune.stamp: $(TUNE_DEPS) tests/cases/tune_loop_ro_open.spice
+	@tclsh tcl/tune_corner.tcl $* $(@D) -short -tlcell tests/cases/tune_loop_ro_open.spice && touch $@
+
+# planted fault: tune_loop with Rt of fixed resistors (tests/cases): gm stops tracking the kit's R
+TUNE_FAULTRT := $(BUILD)/sky130_tune_fault_rt_fixed
+$(TUNE_FAULTRT)/%/tune.stamp: $(TUNE_DEPS) tests/cases/tune_loop_rt_fixed.spice
+	@tclsh tcl/tune_corner.tcl $* $(@D) -short -tlcell tests/cases/tune_loop_rt_fixed.spice && touch $@
+
 ## tune       tuning loop at all corners + R/C sections (build/sky130_tune/tune_report.txt)
 tune: $(TUNE_DIR)/tune_report.md
 	@cat $(TUNE_DIR)/tune_report.txt
@@ -39,8 +49,9 @@ tune-short: $(TUNE_CI:%=$(TUNE_SHORTD)/%/tune.stamp)
 	@tclsh tcl/check_tune.tcl -dir $(TUNE_SHORTD) -corners "$(TUNE_CI)"
 
 TEST_GROUPS += tune
-test-tune: $(TUNE_CI:%=$(TUNE_SHORTD)/%/tune.stamp) $(TUNE_FAULTD)/tt_27_1v80/tune.stamp
-	$(call run_test,tune,tclsh tests/tune/test_tune.tcl $(TUNE_SHORTD) "$(TUNE_CI)" $(TUNE_FAULTD))
+test-tune: $(TUNE_CI:%=$(TUNE_SHORTD)/%/tune.stamp) $(TUNE_FAULTD)/tt_27_1v80/tune.stamp $(TUNE_FAULTRO)/tt_27_1v80/tune.stamp \
+           $(addprefix $(TUNE_FAULTRT)/,$(addsuffix /tune.stamp,tt_27_1v80 ll_27_1v80 hh_27_1v80))
+	$(call run_test,tune,tclsh tests/tune/test_tune.tcl $(TUNE_SHORTD) "$(TUNE_CI)" $(TUNE_FAULTD) $(TUNE_FAULTRO) $(TUNE_FAULTRT))
 
 # vcm_gen: the device-level CM ground against the ideal bench finder, on each corner's lock rail
 VCMGEN_DEPS := cells/sky130/vcm_gen.spice cells/sky130/ibias_ref.spice $(SIM_CELLS) \

@@ -1,9 +1,13 @@
 #!/usr/bin/env tclsh
 # CI: the tuning loop's figures at the CI corners held by tcl/check_tune.tcl, one PASS/FAIL line a
-# row; then the planted fault (served rail's pass device drain off its rail) must make the locked
-# gm row fail, and only that run's checker failing counts as the test passing.
-# usage: test_tune.tcl DIR "CORNERS" FAULTDIR
-lassign $argv dir corners faultdir
+# row; then the planted faults, each at tt, whose rows must fail (only that counts as the test
+# passing): the served rail's pass device with its drain off the rail (FAULTDIR) must fail the
+# locked gm row; tune_loop with its loop-gain resistor XRo opened (ROFAULTDIR: the loop oscillates)
+# must fail the phase-margin row and both power-up rows; tune_loop with Rt of fixed resistors
+# (RTFAULTDIR, at tt, ll and hh: gm no longer follows the kit's R) must fail the gm_R_track row.
+# Each fault copy must differ from tune_loop only in its planted lines (regenerate: lpf3_faults.tcl).
+# usage: test_tune.tcl DIR "CORNERS" FAULTDIR ROFAULTDIR RTFAULTDIR
+lassign $argv dir corners faultdir rofaultdir rtfaultdir
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
 set fails 0
@@ -36,5 +40,36 @@ if {$frc != 0 && [dict exists $frows gm_locked] && [dict get $frows gm_locked] e
     puts "PASS planted_rail_pass_open_drain: the served cell's locked gm row fails"
 } else {
     puts "FAIL planted_rail_pass_open_drain: not caught (checker exit $frc)"; incr fails
+}
+lassign [status $rofaultdir tt_27_1v80 [file join $rofaultdir status.tsv]] frc fout frows
+puts "--- planted fault: tune_loop loop-gain resistor XRo open ---\n$fout"
+set missed [lmap id {pm tune_startup_fast tune_startup_slow} {
+    expr {[dict exists $frows $id] && [dict get $frows $id] eq "FAIL" ? [continue] : $id}
+}]
+if {$frc != 0 && ![llength $missed]} {
+    puts "PASS planted_tune_loop_ro_open: the phase-margin and both power-up rows fail"
+} else {
+    puts "FAIL planted_tune_loop_ro_open: not caught by [join $missed {, }] (checker exit $frc)"; incr fails
+}
+lassign [status $rtfaultdir {tt_27_1v80 ll_27_1v80 hh_27_1v80} [file join $rtfaultdir status.tsv]] frc fout frows
+puts "--- planted fault: tune_loop Rt of fixed resistors ---\n$fout"
+if {$frc != 0 && [dict exists $frows gm_R_track] && [dict get $frows gm_R_track] eq "FAIL"} {
+    puts "PASS planted_tune_loop_rt_fixed: the gm_R_track row fails"
+} else {
+    puts "FAIL planted_tune_loop_rt_fixed: not caught (checker exit $frc)"; incr fails
+}
+# the fault copies are current: the same lines as cells/sky130/tune_loop.spice but the planted ones
+proc body {file} {
+    set f [open $file]; set t [read $f]; close $f
+    if {![regexp {(?w)^\.subckt tune_loop .*?^\.ends tune_loop\s*$} $t b]} { return "" }
+    return [split [string trim $b] \n]
+}
+set cell [body cells/sky130/tune_loop.spice]
+foreach {case n} {tune_loop_ro_open 1 tune_loop_rt_fixed 16} {
+    set c [body tests/cases/$case.spice]; set d 0
+    if {[llength $c] != [llength $cell]} { set d 999 } else { foreach x $c y $cell { if {$x ne $y} { incr d } } }
+    if {$d == $n} { puts "PASS tune_case_current_$case" } else {
+        puts "FAIL tune_case_current_$case: differs from tune_loop in $d lines, $n expected (regenerate: tclsh tests/cases/lpf3_faults.tcl)"; incr fails
+    }
 }
 exit [expr {$fails > 0}]
