@@ -34,9 +34,13 @@ $$(BUILD)/sky130_lpf3_fault_%/$(1)/lpf3.tsv: tests/cases/lpf3_%.spice $$(LPF3_DE
 	@tclsh tcl/lpf3_corner.tcl $(1) $$(@D) -short -quick -fault lpf3_elliptic=$$<
 endef
 $(foreach c,$(LPF3_CI),$(eval $(call lpf3_fault_rule,$(c))))
+# the tuning-loop fault replaces the cell tune_loop itself (a copy of the same name)
+$(BUILD)/sky130_lpf3_fault_tune_ro_open/tt_27_1v80/lpf3.tsv: tests/cases/tune_loop_ro_open.spice $(LPF3_DEPS)
+	@tclsh tcl/lpf3_corner.tcl tt_27_1v80 $(@D) -short -quick -fault tune_loop=$<
 LPF3_FAULT_TSV := $(LPF3_CI:%=$(BUILD)/sky130_lpf3_fault_half_nmos_intL/%/lpf3.tsv) \
                   $(BUILD)/sky130_lpf3_fault_vcmc_gnd_int1/tt_27_1v80/lpf3.tsv \
-                  $(BUILD)/sky130_lpf3_fault_rail_open_int3/tt_27_1v80/lpf3.tsv
+                  $(BUILD)/sky130_lpf3_fault_rail_open_int3/tt_27_1v80/lpf3.tsv \
+                  $(BUILD)/sky130_lpf3_fault_tune_ro_open/tt_27_1v80/lpf3.tsv
 # the job count is fixed, not the machine's: process j draws from seed 4242+j, so the split of the
 # runs over processes decides which draws the figures are (8 on any machine: the same 30 draws)
 $(LPF3_MC)/lpf3_mc_summary.tsv: $(LPF3_DEPS) tcl/lpf3_mc.tcl

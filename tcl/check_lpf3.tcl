@@ -16,6 +16,10 @@
 #             worst of them; every unit must be locked, not only the tuning loop's replica
 #   op_state  designer's check: the DC solution of the benches (from the power-up nodeset) is the
 #             power-up state: output CM within 5 mV, supply current within 1 %
+#   settle    designer's check: the power-up ends still, every rail, the tuning gate, the CM ground
+#             and the ladder nodes within 1 mV peak-to-peak over its last 3 us. A block whose loops
+#             ring or oscillate has a DC solution all the same, and its small-signal rows (fc,
+#             ripple, PSRR, noise, the MC) would all read healthy about it
 # usage: check_lpf3.tcl -dir DIR -corners "C ..." ?-mc MCDIR? ?-unitmc GMMCDIR? ?-md FILE?
 source [file join [file dirname [info script]] lib lpf3.tcl]
 set opt [dict create -dir "" -corners "" -mc "" -md "" -unitmc ""]
@@ -57,6 +61,7 @@ proc fig {id c} {
              return $w }
         op_cm   { return [expr {abs([dict get $m op_dev_cm])}] }
         op_idd  { return [expr {abs([dict get $m op_dev_idd])}] }
+        settle  { return [dict get $m st_settle_pp] }
         hd3     { if {$rc || ![dict exists $m hd_hd3]} { return "" }; return [dict get $m hd_hd3] }
         cm_exc  { if {$rc || ![dict exists $m hd_cm_exc]} { return "" }; return [dict get $m hd_cm_exc] }
         f_notch { return [dict get $m ac_f_notch] }
@@ -71,7 +76,8 @@ foreach id {gm_locked fc ripple rej_2fc psrr noise cm_err} {
     set s [lpf3::spec_row $id]
     lappend rows [list $id [dict get $s parameter] [dict get $s unit] [dict get $s sense] [dict get $s limit] [dict get $s brief]]
 }
-lappend rows [list op_cm "op = power-up state: output CM" mV max 5 "-"] [list op_idd "op = power-up state: supply current" % max 1 "-"]
+lappend rows [list op_cm "op = power-up state: output CM" mV max 5 "-"] [list op_idd "op = power-up state: supply current" % max 1 "-"] \
+    [list settle "power-up ends still (p-p, last 3 us)" mV max 1 "-"]
 foreach {id label unit} {hd3 "filter HD3, 0.3 Vpp diff at 5 MHz" dBc cm_exc "output CM excursion during the HD3 run" mV
                          f_notch "notch frequency" MHz notch_rc "notch*R*C against tt (R/C sections)" % f3db "-3 dB frequency" MHz
                          gain_dc "passband (DC) gain" dB power "power of the whole block" mW} {
@@ -128,6 +134,9 @@ if {[dict get $opt -mc] ne ""} {
     # where the fc spread comes from: the common part follows the tuning loop's lock rail
     lappend mclines [list mc_vlr "lock rail under mismatch ($n draws)" V "-" report \
         [format "mean %s sigma %s mV" [fmt [dict get $ms vlr_mean]] [fmt [dict get $ms vlr_sigma_mV]]] report]
+    # the local part's mechanism: node CM per volt of differential output (1..20 MHz)
+    lappend mclines [list mc_cm_dm "node CM per diff. output, 1..20 MHz ($n draws)" V/V "-" report \
+        [format "mean %s largest %s" [fmt [dict get $ms cm_dm_mean]] [fmt [dict get $ms cm_dm_max]]] report]
 }
 # one gm_unit under mismatch (tcl/gm_mc.tcl): its offset against the loop's 39 mV test voltage and
 # its gm spread are the two causes of the fc spread above

@@ -91,6 +91,7 @@ if {[file readable $ms]} {
     }
     lappend mcrows [list "input-referred offset (uV)" "tt_mm, sigma [fmt [dict get $m offset_sigma]]" - - "-" [fmt [dict get $m offset_mean]] "[fmt [dict get $m offset_worst]] (worst magnitude)" report]
     lappend mcrows [list "tuning-loop lock rail (V)" "tt_mm, sigma [fmt [dict get $m vlr_sigma_mV]] mV" - - "-" [fmt [dict get $m vlr_mean]] "-" report]
+    lappend mcrows [list "node CM per volt of differential output (V/V)" "tt_mm, nodes 1, L, 3, 1..20 MHz" - - "-" [fmt [dict get $m cm_dm_mean]] "[fmt [dict get $m cm_dm_max]] (largest)" report]
 } else { set mcrows [list [list "Monte Carlo" "" "" "" "not run" "" "" "-"]] }
 set us [file join $b sky130_gm_mc gm_mc_summary.tsv]
 if {[file readable $us]} {
@@ -119,7 +120,8 @@ foreach {id label} {agree_passband "passband, behavioural vs transistor" agree_f
 # report-only figures of the block
 set rep {}
 foreach {k label unit} {ac_gain_dc "passband gain" dB ac_f3db "-3 dB frequency" MHz ac_f_notch "notch" MHz hd_hd3 "filter HD3, 0.3 Vpp at 5 MHz" dBc
-                        hd_cm_exc "output CM excursion in that run" mV nz_vn_1m "input noise density at 1 MHz" nV/rtHz} {
+                        hd_cm_exc "output CM excursion in that run" mV nz_vn_1m "input noise density at 1 MHz" nV/rtHz
+                        st_settle_pp "power-up end: largest p-p over its last 3 us (designer's check, 1 mV)" mV} {
     set p [collect $all [format {lpf $c %s} $k]]
     if {![llength $p]} continue
     set vs [lmap x $p {lindex $x 1}]

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Run the filter block's benches at one corner, each deck in OUTDIR beside a copy of the kit spinit:
 #   startup  power-up from 0 V (benches/sky130/lpf3_startup.spice): the state the chip reaches,
-#            written as the .nodeset of every other bench, and the key figures of that state
+#            written as the .nodeset of every other bench, the key figures of that state and
+#            how still it is (settle_pp: largest peak-to-peak over the last 3 us, mV)
 #   ac       benches/behav/lpf3_ac.spice on the transistor block: fc, ripple, rejection, notch,
 #            the operating point (output CM, supply current) and R, C of the section
 #   hd3      benches/behav/lpf3_hd3.spice: 0.3 Vpp differential at 5 MHz
@@ -43,8 +44,9 @@ puts "lpf3 corner $corner ($sec, $temp C, $vsup V)[expr {$short ? { short form} 
 
 set t0 [clock milliseconds]
 set st [lpf3::startup $corner $outdir $cells $short]
-puts [format "  startup          %5.1f s  vcm=%.4f vg=%.4f vlr=%.4f i_vdd=%.1f uA" \
-    [expr {([clock milliseconds] - $t0)/1000.0}] [dict get $st vcm] [dict get $st vg] [dict get $st vlr] [dict get $st i_vdd]]
+puts [format "  startup          %5.1f s  vcm=%.4f vg=%.4f vlr=%.4f i_vdd=%.1f uA settle_pp=%.3g mV (%s)" \
+    [expr {([clock milliseconds] - $t0)/1000.0}] [dict get $st vcm] [dict get $st vg] [dict get $st vlr] [dict get $st i_vdd] \
+    [dict get $st settle_pp] [dict get $st settle_node]]
 set dut [file join $outdir dut_lpf3.inc]
 spice::render [file join $root benches behav dut_lpf3_transistor.inc] \
     [dict create CELLS $cells NODESET [file join $outdir lpf3_nodeset.inc]] $dut
@@ -77,7 +79,7 @@ proc tbench {name expected subs} {
 }
 
 set res [dict create]
-foreach k {vcm vg vlr vl_gi vl_1 vl_L vl_3 i_vdd} { dict set res st_$k [dict get $st $k] }
+foreach k {vcm vg vlr vl_gi vl_1 vl_L vl_3 i_vdd settle_pp} { dict set res st_$k [dict get $st $k] }
 if {!$rc_only} {
     set t0 [clock milliseconds]
     set lpfnet [expr {[dict exists $faults lpf3_elliptic] ? [dict get $faults lpf3_elliptic] : [file join $root cells sky130 lpf3_elliptic.spice]}]

@@ -7,7 +7,12 @@
 * The internal step is held at TMAX (10 ns): with a free step, and at sf/70 C even with 20 ns and a
 * 2 us ramp, ngspice jumped into the kit resistor model's negative region (vcm at -2.5..-2.8 V, a
 * bias node 1 V above the rail, 25 mA); tcl/lib/lpf3.tcl refuses such an end state by name.
-* Substituted: @SECTION@ @TEMP@ @VSUP@ @CELLS@ @RAW@ @TSTOP@ @TMAX@
+* Settling (designer's check, tcl/check_lpf3.tcl row settle): the peak-to-peak of the tuning gate,
+* the replica and integrator rails, the CM ground and the ladder nodes over the last 3 us (from
+* @TSET@), written as "name value" (mV) to @SETTLE@. A block whose tuning loop or CM loops ring or
+* oscillate still has a DC solution, and every small-signal figure taken about it would look
+* healthy; this is where such a block fails.
+* Substituted: @SECTION@ @TEMP@ @VSUP@ @CELLS@ @RAW@ @TSTOP@ @TMAX@ @TSET@ @SETTLE@
 .lib "@PDKLIB@" @SECTION@
 .temp @TEMP@
 .include "@CELLS@"
@@ -23,6 +28,24 @@ Cln outn 0 20f
 set filetype=ascii
 tran 0.5u @TSTOP@ 0 @TMAX@ uic
 write @RAW@
+meas tran pp_vg pp v(xf.vg) from=@TSET@ to=@TSTOP@
+meas tran pp_vlr pp v(xf.vlr) from=@TSET@ to=@TSTOP@
+meas tran pp_vl1 pp v(xf.xi1.vl) from=@TSET@ to=@TSTOP@
+meas tran pp_vll pp v(xf.xil.vl) from=@TSET@ to=@TSTOP@
+meas tran pp_vl3 pp v(xf.xi3.vl) from=@TSET@ to=@TSTOP@
+meas tran pp_vcm pp v(vcm) from=@TSET@ to=@TSTOP@
+meas tran pp_n1 pp v(xf.n1p) from=@TSET@ to=@TSTOP@
+meas tran pp_nl pp v(xf.nlp) from=@TSET@ to=@TSTOP@
+meas tran pp_out pp v(outp) from=@TSET@ to=@TSTOP@
+echo "vg $&pp_vg" > @SETTLE@
+echo "vlr $&pp_vlr" >> @SETTLE@
+echo "vl_1 $&pp_vl1" >> @SETTLE@
+echo "vl_L $&pp_vll" >> @SETTLE@
+echo "vl_3 $&pp_vl3" >> @SETTLE@
+echo "vcm $&pp_vcm" >> @SETTLE@
+echo "n1p $&pp_n1" >> @SETTLE@
+echo "nlp $&pp_nl" >> @SETTLE@
+echo "outp $&pp_out" >> @SETTLE@
 quit
 .endc
 .end

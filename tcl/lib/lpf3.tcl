@@ -102,10 +102,19 @@ proc lpf3::startup {corner dir cells {short 0}} {
     lassign [lpf3::parse_corner $corner] sec temp vsup
     file mkdir $dir; set dir [file normalize $dir]
     set raw [file join $dir lpf3_startup.raw]; file delete -force $raw
+    set settle [file join $dir lpf3_settle.tsv]; file delete -force $settle
     set deck [file join $dir lpf3_startup.spice]
+    set tstop [expr {$short ? 18 : 25}]
     spice::render [file join $lpf3::root benches sky130 lpf3_startup.spice] [dict create SECTION $sec TEMP $temp \
-        VSUP $vsup CELLS $cells RAW $raw TSTOP [expr {$short ? "18u" : "25u"}] TMAX 10n] $deck
+        VSUP $vsup CELLS $cells RAW $raw TSTOP ${tstop}u TMAX 10n TSET [expr {$tstop - 3}]u SETTLE $settle] $deck
     spice::run $deck
+    # settling: the largest peak-to-peak (mV) over the last 3 us of the power-up, and where
+    set pp [spice::read_results $settle {vg vlr vl_1 vl_L vl_3 vcm n1p nlp outp}]
+    set worst ""
+    dict for {k v} $pp {
+        if {![spice::finite $v]} { spice::die "$deck: settling figure $k = '$v' is not finite" }
+        if {$worst eq "" || $v > [dict get $pp $worst]} { set worst $k }
+    }
     set d [lpf3::raw_last $raw]
     set ns [open [file join $dir lpf3_nodeset.inc] w]
     puts $ns "* state of the block at the end of its power-up ($corner), written by tcl/lib/lpf3.tcl"
@@ -122,6 +131,8 @@ proc lpf3::startup {corner dir cells {short 0}} {
         dict set st $key [dict get $d v($node)]
     }
     dict set st i_vdd [expr {-[dict get $d i(vdd)] * 1e6}]
+    dict set st settle_pp [expr {1e3 * [dict get $pp $worst]}]
+    dict set st settle_node $worst
     # a state no chip can be in (the simulator's, not the circuit's) stops the run here, by name
     set bad {}
     if {[dict get $st vcm] < 0.3 || [dict get $st vcm] > 1.2} { lappend bad "vcm [dict get $st vcm] V" }

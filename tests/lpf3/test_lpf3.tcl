@@ -50,6 +50,7 @@ fault_check lpf3_fault_half_nmos_intL        half_nmos_intL $corners   gm_locked
 fault_check lpf3_fault_half_nmos_intL_ripple half_nmos_intL $corners   ripple
 fault_check lpf3_fault_vcmc_gnd_int1         vcmc_gnd_int1  tt_27_1v80 cm_err
 fault_check lpf3_fault_rail_open_int3        rail_open_int3 tt_27_1v80 fc
+fault_check lpf3_fault_tune_ro_open          tune_ro_open   tt_27_1v80 settle
 
 # 4. the fault copies are current: each differs from the cells it copies only in the planted lines
 proc body {file name} {
@@ -65,7 +66,8 @@ set cells [file join $root cells sky130]
 foreach {case checks} {
     lpf3_half_nmos_intL.spice {lpf3_elliptic lpf3_elliptic 1 integrator_half_nmos integrator 4 gm_unit_half_nmos gm_unit 4}
     lpf3_vcmc_gnd_int1.spice  {lpf3_elliptic lpf3_elliptic 1 integrator_vcmc_gnd integrator 5}
-    lpf3_rail_open_int3.spice {lpf3_elliptic lpf3_elliptic 1 integrator_rail_open integrator 3}} {
+    lpf3_rail_open_int3.spice {lpf3_elliptic lpf3_elliptic 1 integrator_rail_open integrator 3}
+    tune_loop_ro_open.spice   {tune_loop tune_loop 1}} {
     set ok 1
     foreach {copy orig n} $checks {
         set a [body tests/cases/$case $copy]; set b [body [file join $cells $orig.spice] $orig]
