@@ -3,22 +3,28 @@
 # 27 C, 1.80 V): NRUN runs split over JOBS ngspice processes, process j drawing with the fixed
 # seed SEED+j (setseed; the same seeds give the same draws on every machine). Every run starts its
 # DC solution from the nominal power-up state (lpf3::startup at tt_27_1v80, run here first).
-# Writes OUTDIR/lpf3_mc.tsv (one row per run: seed run offset fc psrr gain_dc vcm cm_out i_vdd vlr) and
-# OUTDIR/lpf3_mc_summary.tsv ("name value": mean, sigma and worst of offset, fc, psrr; count of runs
-# without a ripple-band edge; mean and sigma of the lock rail vlr). A run whose operating point is not physical stops the script.
-# usage: lpf3_mc.tcl OUTDIR ?-runs N? ?-jobs J? ?-seed S?
+# Writes OUTDIR/lpf3_mc.tsv (one row per run: seed run offset fc psrr gain_dc vcm cm_out i_vdd vlr cm_dm)
+# and OUTDIR/lpf3_mc_summary.tsv ("name value": mean, sigma and worst of offset, fc, psrr; count of runs
+# without a ripple-band edge; mean and sigma of the lock rail vlr; mean and largest cm_dm). A run whose operating point is not physical stops the script.
+# -cell CELL=FILE (repeatable): FILE replaces cells/sky130/CELL.spice (a design-study variant).
+# usage: lpf3_mc.tcl OUTDIR ?-runs N? ?-jobs J? ?-seed S? ?-cell CELL=FILE ...?
 source [file join [file dirname [info script]] lib lpf3.tcl]
 set ::env(OMP_NUM_THREADS) 1
 set outdir [lindex $argv 0]
-if {$outdir eq ""} { spice::die "usage: lpf3_mc.tcl OUTDIR ?-runs N? ?-jobs J? ?-seed S?" }
+if {$outdir eq ""} { spice::die "usage: lpf3_mc.tcl OUTDIR ?-runs N? ?-jobs J? ?-seed S? ?-cell CELL=FILE ...?" }
 set opt [dict create -runs 30 -jobs 3 -seed 4242]
+set overrides [dict create]
 foreach {k v} [lrange $argv 1 end] {
+    if {$k eq "-cell"} {
+        if {![regexp {^([a-z0-9_]+)=(.+)$} $v -> cell file]} { spice::die "-cell needs CELL=FILE, got '$v'" }
+        dict set overrides $cell $file; continue
+    }
     if {![dict exists $opt $k] || ![string is integer -strict $v] || $v < 1} { spice::die "bad option '$k $v'" }
     dict set opt $k $v
 }
 set nrun [dict get $opt -runs]; set njob [expr {min([dict get $opt -jobs], $nrun)}]
 file mkdir $outdir; set outdir [file normalize $outdir]
-set cells [lpf3::cells $outdir]
+set cells [lpf3::cells $outdir $overrides]
 set st [lpf3::startup tt_27_1v80 $outdir $cells 1]
 set dut [file join $outdir dut_lpf3.inc]
 spice::render [file join $lpf3::root benches behav dut_lpf3_transistor.inc] \
@@ -43,9 +49,9 @@ foreach job $jobs {
     set f [open [file join $outdir lpf3_mc_$seed.txt]]; set lines [lrange [split [string trim [read $f]] \n] 1 end]; close $f
     if {[llength $lines] != $n} { spice::die "lpf3_mc_$seed: [llength $lines] runs written, $n expected" }
     foreach l $lines {
-        if {[llength $l] != 9} { spice::die "lpf3_mc_$seed: bad line '$l'" }
-        lassign $l run ofs fc ps g vc cm idd vlr
-        foreach v [list $ofs $fc $ps $g $vc $cm $idd $vlr] { if {![spice::finite $v]} { spice::die "lpf3_mc_$seed run $run: '$l' not finite" } }
+        if {[llength $l] != 10} { spice::die "lpf3_mc_$seed: bad line '$l'" }
+        lassign $l run ofs fc ps g vc cm idd vlr cdm
+        foreach v [list $ofs $fc $ps $g $vc $cm $idd $vlr $cdm] { if {![spice::finite $v]} { spice::die "lpf3_mc_$seed run $run: '$l' not finite" } }
         if {$vc < 0.3 || $vc > 1.2 || $idd <= 0 || $idd > 10000} {
             spice::die "lpf3_mc_$seed run $run: operating point not physical (vcm $vc V, supply $idd uA)"
         }
@@ -53,7 +59,7 @@ foreach job $jobs {
     }
 }
 set f [open [file join $outdir lpf3_mc.tsv] w]
-puts $f "seed\trun\toffset_uV\tfc_MHz\tpsrr_dB\tgain_dc_dB\tvcm_V\tcm_out_mV\ti_vdd_uA\tvlr_V"
+puts $f "seed\trun\toffset_uV\tfc_MHz\tpsrr_dB\tgain_dc_dB\tvcm_V\tcm_out_mV\ti_vdd_uA\tvlr_V\tcm_dm"
 foreach r $rows { puts $f [join $r \t] }
 close $f
 proc stats {vals} {
@@ -75,6 +81,8 @@ if {[llength $fcs]} {
 }
 set vls [lmap r $rows {lindex $r 9}]
 lassign [stats $vls] m s; puts $f "vlr_mean $m"; puts $f "vlr_sigma_mV [expr {1e3 * $s}]"
+set cds [lmap r $rows {lindex $r 10}]
+lassign [stats $cds] m s; puts $f "cm_dm_mean $m"; puts $f "cm_dm_max [tcl::mathfunc::max {*}$cds]"
 lassign [stats $pss] m s; puts $f "psrr_mean $m"; puts $f "psrr_sigma $s"; puts $f "psrr_worst [tcl::mathfunc::min {*}$pss]"
 close $f
 set f [open [file join $outdir lpf3_mc_summary.tsv]]; puts [read $f]; close $f

@@ -11,7 +11,11 @@
 *   vlr     the tuning loop's locked replica rail (V): every integrator rail follows it, so its
 *           spread is the common (global) part of the gm error, the replica's offset against its
 *           test voltage It*Rt; what fc does beyond it is the units' own (local) mismatch
-* Writes one line per run to @OUT@: run offset fc psrr gain_dc vcm cm_out i_vdd vlr
+*   cm_dm   the largest common mode of a ladder node (1, L or 3) per volt of differential output,
+*           1..20 MHz: mismatch turns the signal into node CM, which the CM loops hold only at low
+*           frequency, and the units' finite CMRR turns it back into a differential error (a
+*           passband bump that can move the 0.1 dB ripple-band edge far down)
+* Writes one line per run to @OUT@: run offset fc psrr gain_dc vcm cm_out i_vdd vlr cm_dm
 * Substituted: @SECTION@ (tt_mm) @TEMP@ @VSUP@ @DUT@ @OUT@ @SEED@ @NRUN@ @AP@ @FSEARCH@ @PPD@
 .lib "@PDKLIB@" @SECTION@
 .temp @TEMP@
@@ -25,7 +29,7 @@ Clp outp 0 20f
 Cln outn 0 20f
 .control
 setseed @SEED@
-echo "run offset fc psrr gain_dc vcm cm_out i_vdd vlr" > @OUT@
+echo "run offset fc psrr gain_dc vcm cm_out i_vdd vlr cm_dm" > @OUT@
 let run = 0
 dowhile run < @NRUN@
   mc_source
@@ -54,6 +58,21 @@ dowhile run < @NRUN@
     let fcm = fc/1e6
   end
   let ofs = $vods/10^(hdc/20)*1e6
+  let vdm = mag(v(outp) - v(outn))
+  let r1 = mag((v(x1.xf.n1p) + v(x1.xf.n1n))/2)/vdm
+  let rl = mag((v(x1.xf.nlp) + v(x1.xf.nln))/2)/vdm
+  let r3 = mag((v(outp) + v(outn))/2)/vdm
+  meas ac cd1 max r1 from=1e6 to=20e6
+  meas ac cdl max rl from=1e6 to=20e6
+  meas ac cd3 max r3 from=1e6 to=20e6
+  let cdm = cd1
+  if cdl > cdm
+    let cdm = cdl
+  end
+  if cd3 > cdm
+    let cdm = cd3
+  end
+  set cdms = "$&cdm"
   set fcs = "$&fcm"
   set ofss = "$&ofs"
   set hdcs = "$&hdc"
@@ -66,7 +85,7 @@ dowhile run < @NRUN@
   set pss = "$&ps"
   let rn = run
   set rns = "$&rn"
-  echo "$rns $ofss $fcs $pss $hdcs $vcs $cmos $idds $vlrs" >> @OUT@
+  echo "$rns $ofss $fcs $pss $hdcs $vcs $cmos $idds $vlrs $cdms" >> @OUT@
   let run = run + 1
 end
 quit
