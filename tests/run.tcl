@@ -5,9 +5,12 @@
 # failure, and a group that printed nothing at all counts as a failure: a test that asserts
 # nothing must not pass.
 # Known-open ledger (tests/known_open.tsv: group, test, issue, engineering cause): a design check
-# that fails today on an open issue is listed there. It still runs every time; its FAIL is shown as
-# OPEN with the cause and not counted, and it is strict: if a listed check passes (or no longer
-# runs), that is a failure until the ledger is updated. Nothing else may be listed.
+# that fails today is listed there when it fails either on an open issue (work in progress) or on a
+# spec row that a resolved issue closed as not met, with the measured figure and the engineering
+# cause in its closing note and in reports/ (the block is not signed off on that row; no limit is
+# changed for it). It still runs every time; its FAIL is shown as OPEN with the cause and not
+# counted, and it is strict: if a listed check passes (or no longer runs), that is a failure until
+# the ledger is updated. Nothing else may be listed.
 if {[llength $argv] < 2} { puts stderr "usage: run.tcl LOGDIR GROUP..."; exit 2 }
 set dir [lindex $argv 0]
 set passed 0; set failed 0; set open 0
