@@ -12,16 +12,20 @@ foreach {n v} [list temperature $temp DVCM $dv] {
     if {![string is double -strict $v]} { spice::die "$n '$v' is not a number" }
 }
 set root [file dirname [file dirname [file normalize [info script]]]]
+# the deck writes a .part file, renamed only once every row is checked: a run killed half-way
+# must not leave a probe.tsv that make takes for a finished one
 set out [file normalize [file join $outdir probe.tsv]]
-file delete -force $out
+set part $out.part
+file delete -force $out $part
 set rails {}
 for {set r 0.60} {$r <= 1.801} {set r [expr {$r + 0.05}]} { lappend rails [format %.2f $r] }
 spice::render [file join $root benches sky130 core_probe.spice] \
-    [dict create SECTION $sec TEMP $temp WN 4 WP 12.8 L 0.35 DVCM $dv RAILS $rails OUT $out] \
+    [dict create SECTION $sec TEMP $temp WN 4 WP 12.8 L 0.35 DVCM $dv RAILS $rails OUT $part] \
     [file join $outdir core_probe.spice]
 spice::run [file join $outdir core_probe.spice]
 # every rail must have produced a numeric row
-set f [open $out]; set lines [lrange [split [string trim [read $f]] \n] 1 end]; close $f
-if {[llength $lines] != [llength $rails]} { spice::die "$out: [llength $lines] rows for [llength $rails] rails" }
-foreach l $lines { foreach x $l { if {![string is double -strict $x]} { spice::die "$out: bad value '$x'" } } }
+set f [open $part]; set lines [lrange [split [string trim [read $f]] \n] 1 end]; close $f
+if {[llength $lines] != [llength $rails]} { spice::die "$part: [llength $lines] rows for [llength $rails] rails" }
+foreach l $lines { foreach x $l { if {![string is double -strict $x]} { spice::die "$part: bad value '$x'" } } }
+file rename -force $part $out
 puts "core_probe $sec $temp $dv: ok"

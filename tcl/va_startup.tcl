@@ -12,6 +12,6 @@ file mkdir $outdir; set outdir [file normalize $outdir]
 set cells [lpf3::cells $outdir]
 set st [lpf3::startup $corner $outdir $cells [expr {$flag eq "-short"}]]
 set f [open [file join $outdir startup.tsv] w]
-dict for {k v} $st { puts $f "$k $v" }
+dict for {k v} $st { if {[string is double -strict $v]} { puts $f "$k $v" } }
 close $f
 puts "va_startup $corner: vcm [format %.4f [dict get $st vcm]] V, i_vdd [format %.1f [dict get $st i_vdd]] uA"
