@@ -120,13 +120,16 @@ foreach {id label} {agree_passband "passband, behavioural vs transistor" agree_f
 # report-only figures of the block
 set rep {}
 foreach {k label unit} {ac_gain_dc "passband gain" dB ac_f3db "-3 dB frequency" MHz ac_f_notch "notch" MHz hd_hd3 "filter HD3, 0.3 Vpp at 5 MHz" dBc
-                        hd_cm_exc "output CM excursion in that run" mV nz_vn_1m "input noise density at 1 MHz" nV/rtHz
-                        st_settle_pp "power-up end: largest p-p over its last 3 us (designer's check, 1 mV)" mV} {
+                        hd_cm_exc "output CM excursion in that run" mV nz_vn_1m "input noise density at 1 MHz" nV/rtHz} {
     set p [collect $all [format {lpf $c %s} $k]]
     if {![llength $p]} continue
     set vs [lmap x $p {lindex $x 1}]
     lappend rep [list "$label ($unit)" [fmt [tcl::mathfunc::min {*}$vs]] [fmt [lpf $typ $k]] [fmt [tcl::mathfunc::max {*}$vs]]]
 }
+# settling of the power-up (check_lpf3 row settle, designer's limit 1 mV), in uV: it is tiny when the loops are still
+set p [collect $all {set v [lpf $c st_settle_pp]; if {$v eq ""} { return "" }; expr {$v*1e3}}]
+if {[llength $p]} { set vs [lmap x $p {lindex $x 1}]
+    lappend rep [list "power-up end: largest p-p over its last 3 us (uV; designer's limit 1 mV)" [format %.3g [tcl::mathfunc::min {*}$vs]] [format %.3g [expr {[lpf $typ st_settle_pp]*1e3}]] [format %.3g [tcl::mathfunc::max {*}$vs]]] }
 set p [collect $all {set v [lpf $c ac_i_vdd]; if {$v eq ""} { return "" }; expr {$v*[lindex [lpf3::parse_corner $c] 2]/1e3}}]
 if {[llength $p]} { set vs [lmap x $p {lindex $x 1}]; lappend rep [list "power of the block (mW)" [fmt [tcl::mathfunc::min {*}$vs]] [fmt [expr {[lpf $typ ac_i_vdd]*1.8/1e3}]] [fmt [tcl::mathfunc::max {*}$vs]]] }
 

@@ -30,6 +30,7 @@ Pins: inp inn outp outn vcm vdd vss (vcm is the block's CM ground, an output). E
 | fc under mismatch (MHz) | tt_mm, 30 draws, sigma 14.70 | 40 within 5% | 38..42 | 5.57 | 39.01 | 63.28 | FAIL |
 | input-referred offset (uV) | tt_mm, sigma 24515.1 | - | - | - | -9217.8 | 61116.6 (worst magnitude) | report |
 | tuning-loop lock rail (V) | tt_mm, sigma 61.39 mV | - | - | - | 1.28 | - | report |
+| node CM per volt of differential output (V/V) | tt_mm, nodes 1, L, 3, 1..20 MHz | - | - | - | 0.254 | 0.876 (largest) | report |
 | gm_unit input offset (mV) | tt_mm, 30 draws, sigma 9.81 | - | - | - | 0.520 | 21.74 (worst magnitude) | report |
 | gm_unit gm at a fixed rail (uA/V) | tt_mm, sigma 3.22 % | - | - | 234.3 | 251.9 | 268.3 | report |
 
@@ -43,6 +44,7 @@ Pins: inp inn outp outn vcm vdd vss (vcm is the block's CM ground, an output). E
 | filter HD3, 0.3 Vpp at 5 MHz (dBc) | -49.31 | -40.26 | -37.50 |
 | output CM excursion in that run (mV) | 7.58 | 9.31 | 11.12 |
 | input noise density at 1 MHz (nV/rtHz) | 70.26 | 78.12 | 89.07 |
+| power-up end: largest p-p over its last 3 us (uV; designer's limit 1 mV) | 0.000266 | 0.00256 | 0.0134 |
 | power of the block (mW) | 3.93 | 4.86 | 6.28 |
 
 ## View agreement (tcl/agree.tcl, full form)
