@@ -1,7 +1,8 @@
 # Filter block and its two views (issues #5 and #6)
 
 All figures come from `make` (build/report.md, build/sky130_lpf3/lpf3_report.md, build/sky130_tune/tune_report.txt,
-build/veriloga/agree_report.txt) and `make test`; the datasheet is datasheet/lpf3_elliptic.md. Corners: the 45 PVT
+build/veriloga/agree_report.txt), `make test` and the design studies `make study-lock` and `make study-half-nmos`
+(build/study/); the datasheet is datasheet/lpf3_elliptic.md. Corners: the 45 PVT
 points of spec/conditions.tsv, the R/C sections ll hh hl lh, 30 Monte Carlo draws of tt_mm.
 
 ## What the block is
@@ -33,34 +34,61 @@ side to ground; values = design less the parasitics measured with the block's ow
 | psrr, 30 mismatch draws | 30 dB | mean 38.3, sigma 5.2, worst 31.6 | pass, 1.6 dB margin |
 | noise | 150 uVrms | 463..589 | FAIL |
 | cm_err, ladder nodes | 30 mV | 1.6..6.4 | pass |
+| settle (designer's check): power-up ends still, largest p-p over its last 3 us | 1 mV | <= 1.4e-5 mV at all 49 corners | pass |
 | fc, 30 mismatch draws | 38..42 MHz | mean 39.0, sigma 14.7, 5.6..63.3 | FAIL |
 | offset, 30 draws (no row) | - | mean -9.2 mV, sigma 24.5 mV, worst 61.1 mV input-referred | report |
+| node CM per volt of differential output, 1..20 MHz, 30 draws (no row) | - | mean 0.25 V/V, largest 0.88 | report |
 | HD3 at 0.3 Vpp / 5 MHz (no row) | - | -37.5..-49.3 dBc | report |
 | power of the whole block | - | 3.9..6.3 mW | report |
 
-Causes of the failing rows:
-- **Noise.** The ladder's noise budget (analysis/lossy_ladder.py) allows 8.4 nV/rtHz per unit for 150 uVrms, 1.27x the
-  thermal noise of one ideal device of gm = 250 uA/V. gm_unit measures 24..31 nV/rtHz (gm_noise): its 2.75x NMOS
-  output mirror runs at gm/I 16 with 1.06 mS of device gm behind 250 uA/V of cell gm. At the fixed gm of the gm_locked
-  row the two rows conflict; meeting both needs a higher gm with larger capacitors.
-- **Monte Carlo fc** (build/sky130_gm_mc, tcl/gm_mc.tcl and analysis/mc_fc.py). One gm_unit under tt_mm has an input
-  offset of sigma 9.8 mV and a gm spread of 3.2 % at a fixed rail, both from its NMOS mirrors (7 um x 0.35 um diodes in
-  weak inversion). (1) Common part: the tuning loop locks its replica with a test voltage of Io/gm = 39 mV, so the
-  replica's offset moves the lock rail by sigma 61 mV, every unit's gm by about 23 % (0.38 %/mV). (2) Local part: the
-  3.2 % per unit. The ideal ladder with these two spreads has 15 % of draws inside 38..42 MHz, and with a perfect loop
-  still only 71 %. Meeting the row needs the lock to about 1 % (an offset-free lock: a chopped replica or a frequency
-  lock) and the units matched to about 0.6 %, which larger mirrors buy only against the 1 GHz gm_f3db row. A 3x
-  larger test voltage (tried) narrows the lock rail 3x and still leaves a draw at 7 MHz.
+Causes of the failing rows (both rows stay failing; #5 closes with them, listed in tests/known_open.tsv):
+- **Noise: a conflict of three rows for this cell.** The ladder's noise budget (analysis/lossy_ladder.py) allows
+  8.4 nV/rtHz per unit for 150 uVrms, 1.27x the thermal noise of one ideal device of gm = 250 uA/V. gm_unit measures
+  24..31 nV/rtHz (gm_noise): the thesis core stacks four noisy devices in a branch behind a 2.75x NMOS output mirror at
+  gm/I 16 (1.06 mS of device gm behind 250 uA/V of cell gm). At the unit gm the gm_locked row fixes, the only way down
+  is N units in parallel per transconductor with N times the capacitance: N = (589/150)^2 = 15 at the worst corner,
+  that is about 0.075 mm2 of node MIM as drawn (4860 um2 now: node capacitors from each side to ground) against the
+  0.03 mm2 area row for the whole block, and about 95 mW. The rows noise, gm_locked and area cannot all hold with
+  this transconductor; that is a decision on the limits (spec/), not a trim.
+- **Monte Carlo fc** (build/sky130_gm_mc, build/study/lock). 5 of 30 draws fall inside 38..42 MHz; 7 have their
+  edge below 30 MHz: there the passband sags more than the 0.1 dB design ripple below its peak inside the band, and
+  the edge of milestone 1's definition falls there. Measured: one gm_unit under tt_mm has an input offset of sigma
+  9.8 mV, against the tuning loop's 39 mV test voltage (lock rail sigma 61 mV, gm 0.38 %/mV), and a gm spread of
+  3.2 % at a fixed rail, both from its NMOS mirrors (7 um x 0.35 um diodes in weak inversion); each ladder node
+  carries 0.25 V (up to 0.88 V) of common mode per volt of differential output at 1..20 MHz.
+  The design study `make study-lock` (cell variants written by command, the same 30 draws):
+
+  | variant | lock rail sigma | fc sigma | in 38..42 | edge below 30 MHz | worst MC PSRR | fc at the CI corners |
+  |---|---|---|---|---|---|---|
+  | as built | 61.4 mV | 14.7 MHz | 5 | 7 | 31.6 dB | 39.68..40.90 |
+  | test voltage x3 | 30.1 | 7.4 | 10 | 2 | 29.4 | 40.80..41.21 |
+  | x3, 2 replicas | 21.7 | 9.6 | 8 | 2 | 28.6 | 41.31..41.73 |
+  | x3, 4 replicas | 17.0 | 12.5 | 11 | 6 | 29.8 | 41.45..42.24 |
+  | faster cm_fb (4x tail, 1/4 Cc) | 61.4 | 13.1 | 4 | 7 | 32.2 | 39.56..40.84 |
+
+  A tighter lock halves the spread at best, costs the MC PSRR row (below 30 dB in every variant) and locks the chord
+  gm at 117 mV (fc 1..2 MHz high; 42.24 MHz at fs/70 C with 4 replicas); a faster node CM loop changes nothing. The
+  loop gain of each variant is held by taking the replica's output load XRo K*M units wide: without that the first
+  trial (3x, 2 replicas, in a one-off run) oscillated, which the small-signal MC did not show (the settle check below
+  now does). The
+  row needs better-matched units (larger mirrors, against the 1 GHz gm_f3db row) and the cause of the in-band sag,
+  which is not yet identified. The cells are unchanged.
 
 ## Planted faults (CI)
 - One integrator's CM control net shorted to ground (tt): cm_err fails (121 mV).
 - One integrator's rail opened (tt): fc fails (34.9 MHz).
-- Half-width input NMOS in integrator L, at the three CI corners: the in-situ gm row fails at ss/0 C/1.71 V (232.2
-  uA/V), where the pass device is a switch and the rail cannot make up the weak cells' current; at fs/70 C/1.89 V the
-  rejection row fails too (24.43 dB). The issue's ripple row does **not** fail (0.17, 0.21, 0.29 dB; the same fault in
-  integrator 1 or 3 gives at most 0.32 dB): both units of the integrator weaken together, which scales a ladder
-  element rather than unbalancing the ladder, and at tt the current-fed rail restores their gm to within 2.6 %.
-  That form is its own test, listed in tests/known_open.tsv.
+- tune_loop with its loop-gain resistor XRo opened (tt): the tuning loop oscillates; fc 39.63 MHz, ripple 0.11 dB and
+  rejection 27.3 dB still read healthy about the DC solution, and the settle check fails (33.5 mV p-p). In the
+  tuning-loop benches the same copy fails the phase-margin row (-70 deg) and both power-up rows (end errors -53.6 and
+  +11.1 mV); a copy with Rt of fixed resistors fails gm_R_track (-14.4 % at ll, +14.5 % at hh) while gm_locked passes
+  at tt. These were the tuning-loop checks not yet seen failing.
+- Half-width input NMOS in both units of integrator L, at the three CI corners: the in-situ gm row fails at ss/0 C/1.71 V
+  (232.2 uA/V). The issue's ripple row does **not** fail, and no placement makes it: `make study-half-nmos` plants the
+  fault in each unit and in both units of each integrator (27 runs): ripple 0.09..0.32 dB against 0.5. The
+  current-fed local rail rises until the weak cells draw their current again, so their gm is only a few % low, and
+  the ladder's ripple is not sensitive to that. What sees the fault is the rejection at 2fc (23.3..24.7 dB against
+  25: one unit of L or 3 at every corner, both units at ss/0 C and fs/70 C), fc at ss/0 C for two placements
+  (42.1, 42.3 MHz) and, for the CI form, the in-situ gm row. The ripple form stays a listed check.
 
 ## Unit and loop after the change (45 corners)
 - i_unit (local + outer rail): 199..289 uA, limit 300.
@@ -83,7 +111,8 @@ Behavioural (Verilog-A) against transistor, at tt, ss/0 C/1.71 V and fs/70 C/1.8
 The flipped-cubic model fails the two sign rows.
 
 ## Left open
-- The noise row against gm_locked (a specification conflict to settle).
-- Gm mismatch: an offset-free tuning lock and better-matched units (see Monte Carlo fc above).
+- The noise row against gm_locked and area (a specification conflict to settle).
+- Monte Carlo fc: better-matched units and the in-band sag under mismatch (see above); the lock is not the lever.
+- vl_lock is the one tuning-loop row still not seen failing on a planted fault.
 - The R*C trim hardware.
 - Layout, DRC, LVS and RCX: no issue yet, so the area row has no figure.
