@@ -34,6 +34,11 @@ TUNE_FAULTRT := $(BUILD)/sky130_tune_fault_rt_fixed
 $(TUNE_FAULTRT)/%/tune.stamp: $(TUNE_DEPS) tests/cases/tune_loop_rt_fixed.spice
 	@tclsh tcl/tune_corner.tcl $* $(@D) -short -tlcell tests/cases/tune_loop_rt_fixed.spice && touch $@
 
+# planted fault: tune_loop with Rt units drawn short (tests/cases): the lock needs more rail than there is
+TUNE_FAULTRS := $(BUILD)/sky130_tune_fault_rt_short
+$(TUNE_FAULTRS)/%/tune.stamp: $(TUNE_DEPS) tests/cases/tune_loop_rt_short.spice
+	@tclsh tcl/tune_corner.tcl $* $(@D) -short -tlcell tests/cases/tune_loop_rt_short.spice && touch $@
+
 ## tune       tuning loop at all corners + R/C sections (build/sky130_tune/tune_report.txt)
 tune: $(TUNE_DIR)/tune_report.md
 	@cat $(TUNE_DIR)/tune_report.txt
@@ -50,8 +55,8 @@ tune-short: $(TUNE_CI:%=$(TUNE_SHORTD)/%/tune.stamp)
 
 TEST_GROUPS += tune
 test-tune: $(TUNE_CI:%=$(TUNE_SHORTD)/%/tune.stamp) $(TUNE_FAULTD)/tt_27_1v80/tune.stamp $(TUNE_FAULTRO)/tt_27_1v80/tune.stamp \
-           $(addprefix $(TUNE_FAULTRT)/,$(addsuffix /tune.stamp,tt_27_1v80 ll_27_1v80 hh_27_1v80))
-	$(call run_test,tune,tclsh tests/tune/test_tune.tcl $(TUNE_SHORTD) "$(TUNE_CI)" $(TUNE_FAULTD) $(TUNE_FAULTRO) $(TUNE_FAULTRT))
+           $(addprefix $(TUNE_FAULTRT)/,$(addsuffix /tune.stamp,tt_27_1v80 ll_27_1v80 hh_27_1v80)) $(TUNE_FAULTRS)/ss_0_1v71/tune.stamp
+	$(call run_test,tune,tclsh tests/tune/test_tune.tcl $(TUNE_SHORTD) "$(TUNE_CI)" $(TUNE_FAULTD) $(TUNE_FAULTRO) $(TUNE_FAULTRT) $(TUNE_FAULTRS))
 
 # vcm_gen: the device-level CM ground against the ideal bench finder, on each corner's lock rail
 VCMGEN_DEPS := cells/sky130/vcm_gen.spice cells/sky130/ibias_ref.spice $(SIM_CELLS) \

@@ -4,10 +4,12 @@
 # passing): the served rail's pass device with its drain off the rail (FAULTDIR) must fail the
 # locked gm row; tune_loop with its loop-gain resistor XRo opened (ROFAULTDIR: the loop oscillates)
 # must fail the phase-margin row and both power-up rows; tune_loop with Rt of fixed resistors
-# (RTFAULTDIR, at tt, ll and hh: gm no longer follows the kit's R) must fail the gm_R_track row.
+# (RTFAULTDIR, at tt, ll and hh: gm no longer follows the kit's R) must fail the gm_R_track row;
+# tune_loop with Rt units drawn short (RSFAULTDIR, at ss/0 C/1.71 V: the lock needs more rail than
+# the pass device leaves) must fail the vl_lock row.
 # Each fault copy must differ from tune_loop only in its planted lines (regenerate: lpf3_faults.tcl).
-# usage: test_tune.tcl DIR "CORNERS" FAULTDIR ROFAULTDIR RTFAULTDIR
-lassign $argv dir corners faultdir rofaultdir rtfaultdir
+# usage: test_tune.tcl DIR "CORNERS" FAULTDIR ROFAULTDIR RTFAULTDIR RSFAULTDIR
+lassign $argv dir corners faultdir rofaultdir rtfaultdir rsfaultdir
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
 set fails 0
@@ -58,6 +60,13 @@ if {$frc != 0 && [dict exists $frows gm_R_track] && [dict get $frows gm_R_track]
 } else {
     puts "FAIL planted_tune_loop_rt_fixed: not caught (checker exit $frc)"; incr fails
 }
+lassign [status $rsfaultdir ss_0_1v71 [file join $rsfaultdir status.tsv]] frc fout frows
+puts "--- planted fault: tune_loop Rt units drawn short ---\n$fout"
+if {$frc != 0 && [dict exists $frows vl_lock] && [dict get $frows vl_lock] eq "FAIL"} {
+    puts "PASS planted_tune_loop_rt_short: the vl_lock row fails"
+} else {
+    puts "FAIL planted_tune_loop_rt_short: not caught (checker exit $frc)"; incr fails
+}
 # the fault copies are current: the same lines as cells/sky130/tune_loop.spice but the planted ones
 proc body {file} {
     set f [open $file]; set t [read $f]; close $f
@@ -65,7 +74,7 @@ proc body {file} {
     return [split [string trim $b] \n]
 }
 set cell [body cells/sky130/tune_loop.spice]
-foreach {case n} {tune_loop_ro_open 1 tune_loop_rt_fixed 16} {
+foreach {case n} {tune_loop_ro_open 1 tune_loop_rt_fixed 16 tune_loop_rt_short 16} {
     set c [body tests/cases/$case.spice]; set d 0
     if {[llength $c] != [llength $cell]} { set d 999 } else { foreach x $c y $cell { if {$x ne $y} { incr d } } }
     if {$d == $n} { puts "PASS tune_case_current_$case" } else {

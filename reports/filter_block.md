@@ -77,11 +77,14 @@ Causes of the failing rows (both rows stay failing; #5 closes with them, listed 
 ## Planted faults (CI)
 - One integrator's CM control net shorted to ground (tt): cm_err fails (121 mV).
 - One integrator's rail opened (tt): fc fails (34.9 MHz).
-- tune_loop with its loop-gain resistor XRo opened (tt): the tuning loop oscillates; fc 39.63 MHz, ripple 0.11 dB and
-  rejection 27.3 dB still read healthy about the DC solution, and the settle check fails (33.5 mV p-p). In the
+- tune_loop with its loop-gain resistor XRo opened (tt): the tuning loop oscillates; fc 39.64 MHz, ripple 0.11 dB and
+  rejection 27.3 dB still read healthy about the DC solution, and the settle check fails (71.7 mV p-p on the rail of
+  integrator 3). The opened-rail fault fails it too (2.3 mV: a rail held only by its capacitor drifts). In the
   tuning-loop benches the same copy fails the phase-margin row (-70 deg) and both power-up rows (end errors -53.6 and
   +11.1 mV); a copy with Rt of fixed resistors fails gm_R_track (-14.4 % at ll, +14.5 % at hh) while gm_locked passes
-  at tt. These were the tuning-loop checks not yet seen failing.
+  at tt; a copy with the Rt units drawn 4.1 um instead of 5.1 um locks gm 24 % high (309.9 uA/V) and at ss/0 C/1.71 V
+  needs a 1.677 V rail against the 1.65 V the pass device leaves: vl_lock fails. These were the tuning-loop checks
+  not yet seen failing (stop 8's list); every row of check_tune has now failed on a planted fault.
 - Half-width input NMOS in both units of integrator L, at the three CI corners: the in-situ gm row fails at ss/0 C/1.71 V
   (232.2 uA/V). The issue's ripple row does **not** fail, and no placement makes it: `make study-half-nmos` plants the
   fault in each unit and in both units of each integrator (27 runs): ripple 0.09..0.32 dB against 0.5. The
@@ -113,6 +116,5 @@ The flipped-cubic model fails the two sign rows.
 ## Left open
 - The noise row against gm_locked and area (a specification conflict to settle).
 - Monte Carlo fc: better-matched units and the in-band sag under mismatch (see above); the lock is not the lever.
-- vl_lock is the one tuning-loop row still not seen failing on a planted fault.
 - The R*C trim hardware.
 - Layout, DRC, LVS and RCX: no issue yet, so the area row has no figure.
