@@ -109,7 +109,7 @@ proc lpf3::startup {corner dir cells {short 0}} {
         VSUP $vsup CELLS $cells RAW $raw TSTOP ${tstop}u TMAX 10n TSET [expr {$tstop - 3}]u SETTLE $settle] $deck
     spice::run $deck
     # settling: the largest peak-to-peak (mV) over the last 3 us of the power-up, and where
-    set pp [spice::read_results $settle {vg vlr vl_1 vl_L vl_3 vcm n1p nlp outp}]
+    set pp [spice::read_results $settle {vg vlr vl_gi vl_1 vl_L vl_3 vcm n1p nlp outp}]
     set worst ""
     dict for {k v} $pp {
         if {![spice::finite $v]} { spice::die "$deck: settling figure $k = '$v' is not finite" }
