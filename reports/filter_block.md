@@ -70,9 +70,8 @@ Causes of the failing rows (both rows stay failing; #5 closes with them, listed 
   gm at 117 mV (fc 1..2 MHz high; 42.24 MHz at fs/70 C with 4 replicas); a faster node CM loop changes nothing. The
   loop gain of each variant is held by taking the replica's output load XRo K*M units wide: without that the first
   trial (3x, 2 replicas, in a one-off run) oscillated, which the small-signal MC did not show (the settle check below
-  now does). The
-  row needs better-matched units (larger mirrors, against the 1 GHz gm_f3db row) and the cause of the in-band sag,
-  which is not yet identified. The cells are unchanged.
+  now does). The row needs better-matched units (larger mirrors, against the 1 GHz gm_f3db row) and the cause of the
+  in-band sag, which is not yet identified. The cells are unchanged.
 
 ## Planted faults (CI)
 - One integrator's CM control net shorted to ground (tt): cm_err fails (121 mV).
@@ -88,8 +87,8 @@ Causes of the failing rows (both rows stay failing; #5 closes with them, listed 
 - Half-width input NMOS in both units of integrator L, at the three CI corners: the in-situ gm row fails at ss/0 C/1.71 V
   (232.2 uA/V). The issue's ripple row does **not** fail, and no placement makes it: `make study-half-nmos` plants the
   fault in each unit and in both units of each integrator (27 runs): ripple 0.09..0.32 dB against 0.5. The
-  current-fed local rail rises until the weak cells draw their current again, so their gm is only a few % low, and
-  the ladder's ripple is not sensitive to that. What sees the fault is the rejection at 2fc (23.3..24.7 dB against
+  current-fed local rail rises until the weak cells draw their current again, so their gm is only a few % low (2.6 %
+  at tt, 7 % at ss/0 C for the CI form), and the ripple moves by -0.10..+0.15 dB from the fault-free 0.11..0.19 dB. What sees the fault is the rejection at 2fc (23.3..24.7 dB against
   25: one unit of L or 3 at every corner, both units at ss/0 C and fs/70 C), fc at ss/0 C for two placements
   (42.1, 42.3 MHz) and, for the CI form, the in-situ gm row. The ripple form stays a listed check.
 
