@@ -7,17 +7,21 @@
 # and OUTDIR/lpf3_mc_summary.tsv ("name value": mean, sigma and worst of offset, fc, psrr; count of runs
 # without a ripple-band edge; mean and sigma of the lock rail vlr; mean and largest cm_dm). A run whose operating point is not physical stops the script.
 # -cell CELL=FILE (repeatable): FILE replaces cells/sky130/CELL.spice (a design-study variant).
-# usage: lpf3_mc.tcl OUTDIR ?-runs N? ?-jobs J? ?-seed S? ?-cell CELL=FILE ...?
+# -acell CELL=FILE (repeatable): FILE replaces the cell in the Monte Carlo draws only, not in the
+#   power-up that gives their nodeset: for diagnosis copies that hold a node still in AC with an
+#   ideal capacitor, which a power-up cannot charge (DC is untouched).
+# usage: lpf3_mc.tcl OUTDIR ?-runs N? ?-jobs J? ?-seed S? ?-cell CELL=FILE ...? ?-acell CELL=FILE ...?
 source [file join [file dirname [info script]] lib lpf3.tcl]
 set ::env(OMP_NUM_THREADS) 1
 set outdir [lindex $argv 0]
-if {$outdir eq ""} { spice::die "usage: lpf3_mc.tcl OUTDIR ?-runs N? ?-jobs J? ?-seed S? ?-cell CELL=FILE ...?" }
+if {$outdir eq ""} { spice::die "usage: lpf3_mc.tcl OUTDIR ?-runs N? ?-jobs J? ?-seed S? ?-cell CELL=FILE ...? ?-acell CELL=FILE ...?" }
 set opt [dict create -runs 30 -jobs 3 -seed 4242]
-set overrides [dict create]
+set overrides [dict create]; set acells [dict create]
 foreach {k v} [lrange $argv 1 end] {
-    if {$k eq "-cell"} {
-        if {![regexp {^([a-z0-9_]+)=(.+)$} $v -> cell file]} { spice::die "-cell needs CELL=FILE, got '$v'" }
-        dict set overrides $cell $file; continue
+    if {$k in {-cell -acell}} {
+        if {![regexp {^([a-z0-9_]+)=(.+)$} $v -> cell file]} { spice::die "$k needs CELL=FILE, got '$v'" }
+        if {$k eq "-cell"} { dict set overrides $cell $file } else { dict set acells $cell $file }
+        continue
     }
     if {![dict exists $opt $k] || ![string is integer -strict $v] || $v < 1} { spice::die "bad option '$k $v'" }
     dict set opt $k $v
@@ -26,6 +30,7 @@ set nrun [dict get $opt -runs]; set njob [expr {min([dict get $opt -jobs], $nrun
 file mkdir $outdir; set outdir [file normalize $outdir]
 set cells [lpf3::cells $outdir $overrides]
 set st [lpf3::startup tt_27_1v80 $outdir $cells 1]
+if {[dict size $acells]} { set cells [lpf3::cells [file join $outdir ac] [dict merge $overrides $acells]] }
 set dut [file join $outdir dut_lpf3.inc]
 spice::render [file join $lpf3::root benches behav dut_lpf3_transistor.inc] \
     [dict create CELLS $cells NODESET [file join $outdir lpf3_nodeset.inc]] $dut

@@ -12,16 +12,23 @@
 #   load that sets the loop gain) is taken K*M units in parallel to keep it, or the loop
 #   oscillates (seen: K 3, M 2 with one XRo unit).
 # ibias_ref copies: ip1/in4 (It) and ip2/in1 (Io) are 4 units each (9.8 uA); here 4K and 4KM.
-# A trailing f (kKmMf) also speeds up every cm_fb: 4x its tail (4 uA, load widened with it) and 1/4
-# of its Cc (15x15 um), which moves the node CM loops' crossover from about 5 to about 18 MHz: does
-# a CM held over more of the passband keep mismatch from turning the signal into node CM?
-# usage: study_lock_cells.tcl kKmM[f] OUTDIR
+# Letters after kKmM:
+#   f  a faster cm_fb everywhere: 4x its tail (4 uA, load widened with it) and 1/4 of its Cc
+#      (15x15 um), which moves the node CM loops' crossover from about 5 to about 18 MHz
+#   v, r, c  diagnosis, not design: hold nodes still in AC with an ideal 1 F capacitor (DC is
+#      untouched; the Monte Carlo only: lpf3_mc.tcl -acell), to find which feedback path shapes the
+#      passband under mismatch: v every gm_unit's source-bias node vbp, r every local rail and the
+#      replica rail, c every integrator's CM controls (vcmc from cm_fb, vbs from cm_replica)
+# Writes OUTDIR/mc_args (the options of lpf3_mc.tcl) and OUTDIR/corner_args (of lpf3_corner.tcl;
+# the diagnosis copies are left out: a power-up cannot charge 1 F).
+# usage: study_lock_cells.tcl kKmM[f][v][r][c] OUTDIR
 source [file join [file dirname [info script]] lib netedit.tcl]
 namespace import netedit::body netedit::plant
 lassign $argv var outdir
-if {![regexp {^k([1-9])m([1-9])(f?)$} $var -> k m fast] || $outdir eq ""} {
-    puts stderr "usage: study_lock_cells.tcl kKmM\[f\] OUTDIR (K, M in 1..9, e.g. k3m2, k1m1f)"; exit 2
+if {![regexp {^k([1-9])m([1-9])([fvrc]*)$} $var -> k m opts] || $outdir eq ""} {
+    puts stderr "usage: study_lock_cells.tcl kKmM\[f\]\[v\]\[r\]\[c\] OUTDIR (K, M in 1..9, e.g. k3m2, k1m1f, k1m1v)"; exit 2
 }
+set fast [string match *f* $opts]
 set hdr "* design-study variant $var of tcl/study_lock_cells.tcl (test voltage x$k, $m replica units); not signed off"
 # ibias_ref: the It and Io copies
 set ib [body ibias_ref]
@@ -49,10 +56,37 @@ if {$m > 1} {
 netedit::write [file join $outdir lpf3_elliptic.spice] $hdr [list $lp]
 # cm_fb: as it is, or faster
 set fb [body cm_fb]
-if {$fast ne ""} {
+if {$fast} {
     set fb [plant $fb {(?n)^(XN9\s+tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt) w=1.12 l=1 nf=1$} {\1 w=4.48 l=1 nf=4} 1]
     set fb [plant $fb {(?n)^(XN[56]\s.*) w=1.75 l=1 nf=1$} {\1 w=7 l=1 nf=4} 2]
     set fb [plant $fb {(?n)^(XCc\s+vcmc gnd sky130_fd_pr__cap_mim_m3_1) w=30 l=30$} {\1 w=15 l=15} 1]
 }
 netedit::write [file join $outdir cm_fb.spice] $hdr [list $fb]
+set args {}
+foreach c {ibias_ref tune_loop lpf3_elliptic cm_fb} { lappend args -cell $c=[file join $outdir $c.spice] }
+set cargs [string map {-cell -fault} $args]
+# diagnosis copies: an ideal capacitor added before .ends of the subckt
+proc hold {b sub nodes tag} {
+    set add ""; set i 0
+    foreach n $nodes { append add "Cdiag$tag[incr i] $n [lindex [split $sub :] 1] 1\n" }
+    set name [lindex [split $sub :] 0]
+    return [plant $b "(?n)^(\\.ends $name)\\s*$" "${add}\\1" 1]
+}
+set ac [dict create]
+if {[string match *v* $opts]} { dict set ac gm_unit [hold [body gm_unit] gm_unit:gnd vbp v] }
+if {[string match *r* $opts]} {
+    dict set ac integrator [hold [body integrator] integrator:vss vl r]
+    dict set ac input_gm [hold [body input_gm] input_gm:vss vl r]
+    dict set ac lpf3_elliptic [hold $lp lpf3_elliptic:vss vlr r]
+}
+if {[string match *c* $opts]} {
+    set ib [expr {[dict exists $ac integrator] ? [dict get $ac integrator] : [body integrator]}]
+    dict set ac integrator [hold $ib integrator:vss {vcmc vbs} c]
+}
+dict for {c b} $ac {
+    set f [file join $outdir ac $c.spice]
+    netedit::write $f "* diagnosis copy (study_lock_cells.tcl $var): ideal capacitors hold nodes still in AC; never a cell" [list $b]
+    lappend args -acell $c=$f
+}
+foreach {name a} [list mc_args $args corner_args $cargs] { set f [open [file join $outdir $name] w]; puts $f [join $a]; close $f }
 puts "study_lock_cells: $var -> $outdir"

@@ -65,13 +65,22 @@ Causes of the failing rows (both rows stay failing; #5 closes with them, listed 
   | x3, 2 replicas | 21.7 | 9.6 | 8 | 2 | 28.6 | 41.31..41.73 |
   | x3, 4 replicas | 17.0 | 12.5 | 11 | 6 | 29.8 | 41.45..42.24 |
   | faster cm_fb (4x tail, 1/4 Cc) | 61.4 | 13.1 | 4 | 7 | 32.2 | 39.56..40.84 |
+  | diagnosis: every gm_unit's vbp held still in AC | 61.4 | 14.5 | 4 | 7 | (meaningless) | - |
+  | diagnosis: every rail held still in AC | 61.4 | 14.6 | 4 | 7 | 31.8 | - |
+  | diagnosis: CM controls (vcmc, vbs) held still in AC | 61.4 | 14.8 | 5 | 7 | (meaningless) | - |
 
   A tighter lock halves the spread at best, costs the MC PSRR row (below 30 dB in every variant) and locks the chord
   gm at 117 mV (fc 1..2 MHz high; 42.24 MHz at fs/70 C with 4 replicas); a faster node CM loop changes nothing. The
   loop gain of each variant is held by taking the replica's output load XRo K*M units wide: without that the first
   trial (3x, 2 replicas, in a one-off run) oscillated, which the small-signal MC did not show (the settle check below
-  now does). The row needs better-matched units (larger mirrors, against the 1 GHz gm_f3db row) and the cause of the
-  in-band sag, which is not yet identified. The cells are unchanged.
+  now does). Where the in-band sag comes from (the diagnosis rows: copies with an ideal 1 F capacitor on the named
+  nodes, Monte Carlo only, DC untouched, the same draws): holding the rails or the CM controls moves no early edge;
+  holding every gm_unit's source-bias node vbp cures the three earliest (5.6, 6.0, 12.5 MHz become 25.9, 35.2,
+  36.9 MHz) and makes three other draws early (6.3, 7.2, 10.0 MHz, one with 4.5 V of node CM per volt of output).
+  So the sag lives in the output sources' bias path: vbp sums copies of I1 and I2 (M4c, M8c: 3.5 um x 0.35 um),
+  which mismatch makes carry part of the signal, and it interacts with the node common mode. The row needs
+  better-matched units (larger mirrors, against the 1 GHz gm_f3db row) and a source-bias path that mismatch cannot
+  bend the passband through. The cells are unchanged.
 
 ## Planted faults (CI)
 - One integrator's CM control net shorted to ground (tt): cm_err fails (121 mV).
@@ -114,6 +123,7 @@ The flipped-cubic model fails the two sign rows.
 
 ## Left open
 - The noise row against gm_locked and area (a specification conflict to settle).
-- Monte Carlo fc: better-matched units and the in-band sag under mismatch (see above); the lock is not the lever.
+- Monte Carlo fc: better-matched units and the gm_unit's source-bias path (vbp), where the in-band sag under mismatch
+  lives (see above); the lock is not the lever.
 - The R*C trim hardware.
 - Layout, DRC, LVS and RCX: no issue yet, so the area row has no figure.
