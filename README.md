@@ -57,7 +57,7 @@ naming it. Everything generated goes to `build/` (git-ignored).
 | `make lpf3` | the filter block at all 45 corners + the R/C sections (power-up, which must end still; then AC, HD3, PSRR, noise, in-situ gm), 30 Monte Carlo draws (tt_mm): `build/sky130_lpf3/lpf3_report.md` |
 | `make lpf3-short` / `make lpf3-mc` | the CI corners (short form) with 8 draws; the Monte Carlo alone |
 | `make datasheet` | `datasheet/lpf3_elliptic.md` and its plots from the runs above |
-| `make study-lock` | design study, not sign-off: tuning-lock accuracy under mismatch for variants of the test voltage, the replica count and a faster cm_fb (30-draw MC + power-up at the CI corners): `build/study/lock/study_lock.md` |
+| `make study-lock` | design study, not sign-off: tuning-lock accuracy under mismatch for variants of the test voltage, the replica count and a faster cm_fb (30-draw MC + power-up at the CI corners), and diagnosis copies that hold vbp, the rails or the CM controls still in AC (MC only): `build/study/lock/study_lock.md` |
 | `make study-half-nmos` | design study: the half-width input NMOS fault in every unit and integrator at the CI corners, which row sees it: `build/study/half_nmos/study_half_nmos.md` |
 | `make test` | all test groups in parallel (short forms, `SHORT=1`) |
 | `make clean` | remove `build/` |
