@@ -12,9 +12,9 @@
 *           spread is the common (global) part of the gm error, the replica's offset against its
 *           test voltage It*Rt; what fc does beyond it is the units' own (local) mismatch
 *   cm_dm   the largest common mode of a ladder node (1, L or 3) per volt of differential output,
-*           1..20 MHz: mismatch turns the signal into node CM, which the CM loops hold only at low
-*           frequency, and the units' finite CMRR turns it back into a differential error (a
-*           passband bump that can move the 0.1 dB ripple-band edge far down)
+*           1..20 MHz: how much of the signal mismatch turns into node CM, which the CM loops hold
+*           only at low frequency (a report figure: the study make study-lock found the early
+*           ripple-band edges tied to the units' source-bias nodes vbp, not to this CM alone)
 * Writes one line per run to @OUT@: run offset fc psrr gain_dc vcm cm_out i_vdd vlr cm_dm
 * Substituted: @SECTION@ (tt_mm) @TEMP@ @VSUP@ @DUT@ @OUT@ @SEED@ @NRUN@ @AP@ @FSEARCH@ @PPD@
 .lib "@PDKLIB@" @SECTION@

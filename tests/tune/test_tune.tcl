@@ -35,38 +35,21 @@ foreach {id st} $rows {
 }
 if {[regexp -line {^ERROR: .*$} $out e]} { puts "FAIL tune_missing_results: $e"; incr fails }
 if {($rc != 0) != ($fails > 0 || [regexp {ERROR} $out])} { puts "FAIL tune_checker_exit: exit $rc with $fails failing rows"; incr fails }
-# planted fault
-lassign [status $faultdir tt_27_1v80 [file join $faultdir status.tsv]] frc fout frows
-puts "--- planted fault: served rail_pass drain open ---\n$fout"
-if {$frc != 0 && [dict exists $frows gm_locked] && [dict get $frows gm_locked] eq "FAIL"} {
-    puts "PASS planted_rail_pass_open_drain: the served cell's locked gm row fails"
-} else {
-    puts "FAIL planted_rail_pass_open_drain: not caught (checker exit $frc)"; incr fails
+# planted faults: the checker must exit non-zero with every named row failing
+proc planted {name what dir corners rowids} {
+    lassign [status $dir $corners [file join $dir status.tsv]] frc fout frows
+    puts "--- planted fault: $what ---\n$fout"
+    set missed [lmap id $rowids { expr {[dict exists $frows $id] && [dict get $frows $id] eq "FAIL" ? [continue] : $id} }]
+    if {$frc != 0 && ![llength $missed]} {
+        puts "PASS planted_$name: [join $rowids {, }] fail"
+    } else {
+        puts "FAIL planted_$name: not caught by [join $missed {, }] (checker exit $frc)"; incr ::fails
+    }
 }
-lassign [status $rofaultdir tt_27_1v80 [file join $rofaultdir status.tsv]] frc fout frows
-puts "--- planted fault: tune_loop loop-gain resistor XRo open ---\n$fout"
-set missed [lmap id {pm tune_startup_fast tune_startup_slow} {
-    expr {[dict exists $frows $id] && [dict get $frows $id] eq "FAIL" ? [continue] : $id}
-}]
-if {$frc != 0 && ![llength $missed]} {
-    puts "PASS planted_tune_loop_ro_open: the phase-margin and both power-up rows fail"
-} else {
-    puts "FAIL planted_tune_loop_ro_open: not caught by [join $missed {, }] (checker exit $frc)"; incr fails
-}
-lassign [status $rtfaultdir {tt_27_1v80 ll_27_1v80 hh_27_1v80} [file join $rtfaultdir status.tsv]] frc fout frows
-puts "--- planted fault: tune_loop Rt of fixed resistors ---\n$fout"
-if {$frc != 0 && [dict exists $frows gm_R_track] && [dict get $frows gm_R_track] eq "FAIL"} {
-    puts "PASS planted_tune_loop_rt_fixed: the gm_R_track row fails"
-} else {
-    puts "FAIL planted_tune_loop_rt_fixed: not caught (checker exit $frc)"; incr fails
-}
-lassign [status $rsfaultdir ss_0_1v71 [file join $rsfaultdir status.tsv]] frc fout frows
-puts "--- planted fault: tune_loop Rt units drawn short ---\n$fout"
-if {$frc != 0 && [dict exists $frows vl_lock] && [dict get $frows vl_lock] eq "FAIL"} {
-    puts "PASS planted_tune_loop_rt_short: the vl_lock row fails"
-} else {
-    puts "FAIL planted_tune_loop_rt_short: not caught (checker exit $frc)"; incr fails
-}
+planted rail_pass_open_drain "served rail_pass drain open" $faultdir tt_27_1v80 gm_locked
+planted tune_loop_ro_open "tune_loop loop-gain resistor XRo open" $rofaultdir tt_27_1v80 {pm tune_startup_fast tune_startup_slow}
+planted tune_loop_rt_fixed "tune_loop Rt of fixed resistors" $rtfaultdir {tt_27_1v80 ll_27_1v80 hh_27_1v80} gm_R_track
+planted tune_loop_rt_short "tune_loop Rt units drawn short" $rsfaultdir ss_0_1v71 vl_lock
 # the fault copies are current: the same lines as cells/sky130/tune_loop.spice but the planted ones
 proc body {file} {
     set f [open $file]; set t [read $f]; close $f
