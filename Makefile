@@ -13,6 +13,10 @@ NPROC   := $(shell nproc 2>/dev/null || echo 2)
 MAKEFLAGS += -j$(NPROC)
 TOOLS   := ngspice tclsh magic netgen
 export PDK_ROOT ?= /opt/pdk
+# ngspice is built with OpenMP: one thread per run. Runs are parallel processes (make -j, the
+# drivers' own job lists); threads would spin against them on a small machine. The shared runner
+# (tcl/lib/spice.tcl) sets it too, for a driver started by hand.
+export OMP_NUM_THREADS := 1
 
 .DEFAULT_GOAL := all
 .PHONY: all check spec-check venv analysis devchar probe sizing filter rcspread report test clean help
@@ -36,6 +40,10 @@ $(VENV)/.stamp: requirements.txt
 	@touch $@
 
 include mk/*.mk
+
+# every test group's name, for the recipes of its target and of the prerequisites it builds
+# (tests/lib/timed_shell and the ngspice runner charge their time and runs to it)
+$(foreach g,$(TEST_GROUPS),$(eval test-$(g): export TEST_GROUP := $(g)))
 
 clean:
 	rm -rf $(BUILD)

@@ -1,8 +1,7 @@
 # Filter prototype (milestone 1): third-order elliptic Gm-C low-pass, hand analysis.
 #   make filter   -> build/analysis/elliptic.tsv (name<TAB>value<TAB>unit) and elliptic.md
-# The MIM density comes from an ngspice bench on the kit model (tt), run in build/sky130/tt
-# beside a copy of the kit spinit. ngspice exits 0 even when a .meas fails, so the log is
-# checked for "Error" and the analysis refuses an empty value.
+# The MIM density comes from an ngspice bench on the kit model (tt), run in build/sky130/tt by the
+# shared runner (which stops on a failure line of the log); the analysis refuses an empty value.
 .PHONY: filter test-analysis_filter
 
 FILTER_TSV := $(BUILD)/analysis/elliptic.tsv
@@ -19,13 +18,9 @@ $(LOSSY_MD): analysis/lossy_ladder.py $(FILTER_TSV) $(VENV)/.stamp $(wildcard $(
 	$(PY) analysis/lossy_ladder.py $(FILTER_TSV) $(BUILD)/analysis/lossy_ladder.tsv $@ \
 	  $(wildcard $(BUILD)/sky130/tt_27_1v80/gm_noise.tsv) > /dev/null
 
-$(MIM_TSV): benches/sky130/mim_density.spice
+$(MIM_TSV): benches/sky130/mim_density.spice tcl/run_deck.tcl tcl/lib/spice.tcl
 	@mkdir -p $(@D)
-	cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit $(@D)/.spiceinit
-	cd $(@D) && rm -f mim_density.tsv && ngspice -b $(CURDIR)/$< > mim_density.log 2>&1 \
-	  || { echo "ERROR: ngspice failed on $<, see $(@D)/mim_density.log"; exit 1; }
-	@if grep -qi error $(@D)/mim_density.log; then \
-	  echo "ERROR: $< reported errors:"; grep -i error $(@D)/mim_density.log; rm -f $@; exit 1; fi
+	@tclsh tcl/run_deck.tcl $< $(@D) > /dev/null
 	@test -s $@ || { echo "ERROR: $< wrote no $@"; exit 1; }
 
 # one recipe writes both files; the .md is made by the same run as the .tsv

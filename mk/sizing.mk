@@ -23,10 +23,8 @@ sizing: $(BUILD)/analysis/sizing.tsv
 $(BUILD)/analysis/sizing.tsv: analysis/sizing.py $(PROBE_TSVS) $(BUILD)/analysis/sky130_devices.tsv $(VENV)/.stamp analysis/thesis_dc.py
 	@mkdir -p $(@D); $(PY) analysis/sizing.py --probe $(BUILD)/sky130/probe --devices $(BUILD)/analysis/sky130_devices.tsv --out $@ --md $(BUILD)/analysis/sizing.md
 
-TEST_GROUPS += sizing runners
+TEST_GROUPS += sizing
 test-sizing: $(BUILD)/analysis/sizing.tsv tests/sizing/test_sizing.py
 	$(call run_test,sizing,$(PY) tests/sizing/test_sizing.py $(BUILD)/analysis/sizing.tsv $(BUILD)/analysis/sky130_devices.tsv $(BUILD)/sky130/probe)
-test-runners:
-	$(call run_test,runners,tclsh tests/sizing/test_runners.tcl)
 $(BUILD)/analysis/sizing.md: $(BUILD)/analysis/sizing.tsv
 	@test -s $@ || { echo "ERROR: $@ missing after sizing.py"; exit 1; }

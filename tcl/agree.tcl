@@ -102,8 +102,8 @@ foreach c $corners {
     }
     set sdir [file join $out $c transistor lpf3]
     file mkdir $sdir
-    lappend jobs [list $sdir "exec tclsh [list [file join $root tcl va_startup.tcl]] $c [list $sdir][expr {$short ? { -short} : {}}]" \
-        [file join $sdir va_startup.log] tcl]
+    lappend jobs [list tcl $sdir "exec tclsh [list [file join $root tcl va_startup.tcl]] $c [list $sdir][expr {$short ? { -short} : {}}]" \
+        [file join $sdir va_startup.log]]
     set vl0 [dict get $p vl0]
     foreach view {transistor behavioural} {
         set dir [file join $out $c $view]
@@ -132,11 +132,7 @@ foreach c $corners {
     dict set fdecks $c behavioural $fd
 }
 # the startups first: they are the longest jobs and phase 2 waits for them
-set spinit [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]
-foreach d $decks {
-    file copy -force $spinit [file join [file dirname $d] .spiceinit]
-    lappend jobs [list [file dirname $d] "exec ngspice -b [list [file tail $d]]" [file rootname $d].log ngspice]
-}
+foreach d $decks { lappend jobs [list deck $d [file rootname $d].log] }
 varun::jobs $jobs
 set decks {}
 foreach c $corners {

@@ -20,7 +20,6 @@ set TOL_FF 0.5
 set MIN_TRIM 2.0 ;# um: smallest square trim cap drawn (smaller ones go one unit down)
 lassign $argv outdir flag
 if {$outdir eq "" || ($flag ne "" && $flag ne "-check")} { spice::die "usage: cap_plan.tcl OUTDIR ?-check?" }
-set ::env(OMP_NUM_THREADS) 1
 file mkdir $outdir; set outdir [file normalize $outdir]
 set netlist [file join $lpf3::root cells sky130 lpf3_elliptic.spice]
 set caps [lpf3::netlist_caps $netlist]

@@ -16,8 +16,6 @@
 # usage: corner.tcl CORNER OUTDIR ?-stage lock|rest|all|validate? ?-short? ?-gmcell F? ?-cmcell F? ?-fixedrail V|F? ?-lockfrom DIR?
 source [file join [file dirname [info script]] lib spice.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
-# one thread per ngspice: corners run as parallel processes (make -j), which is faster
-set ::env(OMP_NUM_THREADS) 1
 if {[llength $argv] < 2} {
     spice::die "usage: corner.tcl CORNER OUTDIR ?-stage lock|rest|all|validate? ?-short? ?-gmcell F? ?-cmcell F? ?-fixedrail V|FILE?"
 }

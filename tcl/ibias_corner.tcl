@@ -15,7 +15,6 @@
 #   -cases: start-up cases to run (default "fast slow zero")
 source [file join [file dirname [info script]] lib spice.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
-set ::env(OMP_NUM_THREADS) 1
 set usage "usage: ibias_corner.tcl CORNER OUTDIR ?-bench dc|startup|psrr|all? ?-cell FILE? ?-cases LIST?"
 if {[llength $argv] < 2} { spice::die $usage }
 lassign $argv corner outdir

@@ -17,7 +17,6 @@
 # -quick: startup and ac only (the planted-fault runs: fc, ripple, CM)
 # usage: lpf3_corner.tcl CORNER OUTDIR ?-short? ?-quick? ?-fault CELL=FILE ...?
 source [file join [file dirname [info script]] lib lpf3.tcl]
-set ::env(OMP_NUM_THREADS) 1
 if {[llength $argv] < 2} { spice::die "usage: lpf3_corner.tcl CORNER OUTDIR ?-short? ?-quick? ?-fault CELL=FILE ...?" }
 lassign $argv corner outdir
 lassign [lpf3::parse_corner $corner] sec temp vsup rc_only

@@ -12,7 +12,6 @@
 #   ideal capacitor, which a power-up cannot charge (DC is untouched).
 # usage: lpf3_mc.tcl OUTDIR ?-runs N? ?-jobs J? ?-seed S? ?-cell CELL=FILE ...? ?-acell CELL=FILE ...?
 source [file join [file dirname [info script]] lib lpf3.tcl]
-set ::env(OMP_NUM_THREADS) 1
 set outdir [lindex $argv 0]
 if {$outdir eq ""} { spice::die "usage: lpf3_mc.tcl OUTDIR ?-runs N? ?-jobs J? ?-seed S? ?-cell CELL=FILE ...? ?-acell CELL=FILE ...?" }
 set opt [dict create -runs 30 -jobs 3 -seed 4242]
@@ -34,7 +33,6 @@ if {[dict size $acells]} { set cells [lpf3::cells [file join $outdir ac] [dict m
 set dut [file join $outdir dut_lpf3.inc]
 spice::render [file join $lpf3::root benches behav dut_lpf3_transistor.inc] \
     [dict create CELLS $cells NODESET [file join $outdir lpf3_nodeset.inc]] $dut
-file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $outdir .spiceinit]
 # runs per process: as even as possible
 set jobs {}; set done 0
 for {set j 0} {$j < $njob} {incr j} {
@@ -43,13 +41,13 @@ for {set j 0} {$j < $njob} {incr j} {
     set deck [file join $outdir lpf3_mc_$seed.spice]
     spice::render [file join $lpf3::root benches sky130 lpf3_mc.spice] [dict create SECTION tt_mm TEMP 27 VSUP 1.80 \
         DUT $dut OUT [file join $outdir lpf3_mc_$seed.txt] SEED $seed NRUN $n AP 0.1 FSEARCH 70e6 PPD 200] $deck
-    lappend jobs [list [open "|sh -c {cd [list $outdir] && exec ngspice -b [list [file tail $deck]] > lpf3_mc_$seed.log 2>&1}" r] $seed $n]
+    lappend jobs [list [spice::launch $deck] $seed $n]
 }
 set rows {}
 foreach job $jobs {
     lassign $job ch seed n
-    read $ch
-    if {[catch {close $ch} e]} { spice::die "ngspice failed on lpf3_mc_$seed.spice: $e" }
+    set e [spice::finish $ch]
+    if {$e ne ""} { spice::die "ngspice failed on lpf3_mc_$seed.spice: $e" }
     spice::check_log [file join $outdir lpf3_mc_$seed.log]
     set f [open [file join $outdir lpf3_mc_$seed.txt]]; set lines [lrange [split [string trim [read $f]] \n] 1 end]; close $f
     if {[llength $lines] != $n} { spice::die "lpf3_mc_$seed: [llength $lines] runs written, $n expected" }

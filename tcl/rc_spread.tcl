@@ -55,7 +55,6 @@ foreach s $opt(-sections) {
         set name ${s}_$t
         set dir [file join $opt(-out) $name]
         file mkdir $dir
-        file copy -force $spinit [file join $dir .spiceinit]
         set deck [string map [list @PDK_ROOT@ $pdk @SECTION@ $s @TEMP@ $t] $template]
         set f [open [file join $dir rc_spread.spice] w]; puts -nonewline $f $deck; close $f
         file delete -force [file join $dir ngspice.log]
@@ -68,13 +67,13 @@ set wanted {r035_ohm r069_ohm c_ff}
 
 proc finish {name dir chan} {
     global wanted results errors
-    set out [read $chan]
-    set f [open [file join $dir ngspice.log] w]; puts -nonewline $f $out; close $f
-    # close reports a non-zero exit of ngspice as an error
-    if {[catch {close $chan} msg]} {
+    # a non-zero exit of ngspice is an error
+    set msg [spice::finish $chan]
+    if {$msg ne ""} {
         lappend errors "$name: ngspice failed ($msg); see $dir/ngspice.log"
         return
     }
+    set f [open [file join $dir ngspice.log]]; set out [read $f]; close $f
     # the project's failure lines of an ngspice log (tcl/lib/spice.tcl)
     set bad [spice::log_failure [file join $dir ngspice.log]]
     if {$bad ne ""} { lappend errors "$name: '[string trim $bad]' in $dir/ngspice.log" }
@@ -91,7 +90,7 @@ proc finish {name dir chan} {
 set errors {}
 set running {}
 foreach {name dir} $cases {
-    set chan [open [list |sh -c "cd '$dir' && exec ngspice -b rc_spread.spice 2>&1"] r]
+    set chan [spice::launch [file join $dir rc_spread.spice] [file join $dir ngspice.log]]
     lappend running $name $dir $chan
     if {[llength $running] / 3 >= $opt(-j)} {
         # reading to EOF waits for the oldest run while the others keep going

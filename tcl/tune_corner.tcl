@@ -12,7 +12,6 @@
 # usage: tune_corner.tcl CORNER OUTDIR ?-short? ?-tlcell FILE? ?-rpcell FILE? ?-rpserved FILE?
 source [file join [file dirname [info script]] lib spice.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
-set ::env(OMP_NUM_THREADS) 1
 if {[llength $argv] < 2} { spice::die "usage: tune_corner.tcl CORNER OUTDIR ?-short? ?-tlcell F? ?-rpcell F?" }
 lassign $argv corner outdir
 set rc_only 0

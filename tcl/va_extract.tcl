@@ -27,7 +27,6 @@
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] va_fit.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
-set ::env(OMP_NUM_THREADS) 1
 if {[llength $argv] < 3} { spice::die "usage: va_extract.tcl CORNER RUNDIR PARAMFILE ?-gmcell F? ?-cmcell F?" }
 lassign $argv corner rundir pfile
 lassign [spice::parse_corner $corner] sec temp vsup

@@ -25,40 +25,38 @@ proc varun::compile {va outdir} {
 # Run decks in parallel, at most NJOB at a time; every log is checked for ngspice's failure lines
 # (spice::log_failure, which also catches an OSDI load failure).
 proc varun::parallel {decks {njob 0}} {
-    set spinit [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]
-    set jobs {}
-    foreach deck $decks {
-        set dir [file dirname $deck]
-        file copy -force $spinit [file join $dir .spiceinit]
-        set log [file rootname $deck].log
-        lappend jobs [list $dir "exec ngspice -b [list [file tail $deck]]" $log ngspice]
-    }
-    varun::jobs $jobs $njob
+    varun::jobs [lmap deck $decks { list deck $deck [file rootname $deck].log }] $njob
 }
 
-# Run jobs {dir shell-command log kind} in parallel, at most NJOB at a time (default VA_JOBS, else
-# 4), each in its folder with its output to LOG. kind ngspice: the log is checked as above; kind
-# tcl: a tclsh script that fails loudly itself (non-zero exit). Every failure is collected, then
-# the run stops naming them all.
+# Run jobs in parallel, at most NJOB at a time (default VA_JOBS, else 4), each with its output to
+# LOG: {deck DECK LOG} is an ngspice run through the shared runner (spice::launch) and its log is checked as
+# above; {tcl DIR COMMAND LOG} is a tclsh script run in DIR that fails loudly itself (non-zero
+# exit) and starts its ngspice through the same runner. Every failure is collected, then the run
+# stops naming them all.
 proc varun::jobs {jobs {njob 0}} {
     if {$njob <= 0} {
         set njob [expr {[info exists ::env(VA_JOBS)] ? $::env(VA_JOBS) : 4}]
     }
-    set ::env(OMP_NUM_THREADS) 1
     set queue $jobs; set running {}; set failed {}
     while {[llength $queue] || [llength $running]} {
         while {[llength $running] < $njob && [llength $queue]} {
             set queue [lassign $queue job]
-            lassign $job dir cmd log kind
-            set ch [open "|sh -c {cd [list $dir] && $cmd > [list $log] 2>&1}" r]
-            lappend running [list $ch $dir $log $kind]
+            set kind [lindex $job 0]
+            if {$kind eq "deck"} {
+                lassign $job kind deck log
+                set ch [spice::launch $deck $log]
+            } else {
+                lassign $job kind dir cmd log
+                set ch [open "|sh -c {cd [list $dir] && $cmd > [list $log] 2>&1}" r]
+            }
+            lappend running [list $ch $log $kind]
         }
         # wait for the oldest: the pipe reaches EOF when its process exits
         set running [lassign $running job]
-        lassign $job ch dir log kind
-        read $ch
-        if {[catch {close $ch} err]} { lappend failed "$dir: job exited with an error: $err (see $log)" ; continue }
-        if {$kind ne "ngspice"} continue
+        lassign $job ch log kind
+        set err [spice::finish $ch]
+        if {$err ne ""} { lappend failed "job exited with an error: $err (see $log)"; continue }
+        if {$kind ne "deck"} continue
         set line [spice::log_failure $log]
         if {$line ne ""} { lappend failed "$log: '$line'" }
     }

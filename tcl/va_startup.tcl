@@ -5,7 +5,6 @@
 # OUTDIR/startup.tsv ("name value"). Fails loudly (non-zero exit) if the power-up does.
 # usage: va_startup.tcl CORNER OUTDIR ?-short?
 source [file join [file dirname [info script]] lib lpf3.tcl]
-set ::env(OMP_NUM_THREADS) 1
 lassign $argv corner outdir flag
 if {$corner eq "" || $outdir eq "" || $flag ni {"" -short}} { spice::die "usage: va_startup.tcl CORNER OUTDIR ?-short?" }
 file mkdir $outdir; set outdir [file normalize $outdir]

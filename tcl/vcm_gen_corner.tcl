@@ -4,7 +4,6 @@
 # usage: vcm_gen_corner.tcl CORNER GMDIR OUTDIR ?VGCELL? (another vcm_gen netlist: a planted fault)
 source [file join [file dirname [info script]] lib spice.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
-set ::env(OMP_NUM_THREADS) 1
 if {[llength $argv] < 3 || [llength $argv] > 4} { spice::die "usage: vcm_gen_corner.tcl CORNER GMDIR OUTDIR ?VGCELL?" }
 lassign $argv c gmdir outdir vgcell
 lassign [spice::parse_corner $c] sec temp vsup

@@ -3,9 +3,9 @@
 * C = -Im(I)/(2*pi*f) at 1 MHz (the model is a plain capacitor, so the frequency only sets
 * the current scale). Sizes span 5x5 to 30x30 um plus one 10x30 strip so that the area and
 * perimeter terms separate in the fit done by analysis/elliptic.py.
-* Run from build/sky130/tt (the kit spinit copied there as .spiceinit); writes mim_density.tsv
+* Run by tcl/run_deck.tcl in build/sky130/tt (the kit library filled in); writes mim_density.tsv
 * there: name<TAB>value<TAB>unit, one row per plate, with its w and l in um.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib @PDKLIB@ tt
 
 V05 t05 0 dc 0 ac 1
 XC05 t05 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5

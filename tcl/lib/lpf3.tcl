@@ -183,7 +183,6 @@ proc lpf3::read_tsv {file} {
 proc lpf3::node_benches {corner dir cells lpf {nodeset ""}} {
     lassign [lpf3::parse_corner $corner] sec temp vsup
     set caps [lpf3::netlist_caps $lpf]
-    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $dir .spiceinit]
     set ns {}
     if {$nodeset ne ""} { set f [open $nodeset]; set ns [split [read $f] \n]; close $f }
     set jobs {}
@@ -202,9 +201,9 @@ proc lpf3::node_benches {corner dir cells lpf {nodeset ""}} {
         file delete -force [file join $dir lpf3_node_$n.tsv]
         spice::render [file join $lpf3::root benches sky130 lpf3_node.spice] [dict create SECTION $sec TEMP $temp \
             VSUP $vsup CELLS $cells NODEENV $nenv NODESET $nsf OUT [file join $dir lpf3_node_$n.tsv]] $deck
-        lappend jobs [open "|sh -c {cd [list $dir] && exec ngspice -b [list [file tail $deck]] > lpf3_node_$n.log 2>&1}" r]
+        lappend jobs [spice::launch $deck]
     }
-    foreach j $jobs { read $j; if {[catch {close $j} e]} { spice::die "ngspice failed on a node bench in $dir: $e" } }
+    foreach j $jobs { set e [spice::finish $j]; if {$e ne ""} { spice::die "ngspice failed on a node bench in $dir: $e" } }
     set res [dict create]
     foreach n {1 L 3} {
         spice::check_log [file join $dir lpf3_node_$n.log]

@@ -34,14 +34,37 @@ proc spice::render {template subs outfile} {
     set f [open $outfile w]; puts -nonewline $f $text; close $f
 }
 
-# Run one deck in its folder; the kit's spinit is copied beside it (ngbehavior=hsa etc.).
-proc spice::run {deck} {
+# The one place the project starts ngspice (tests/runners/test_one_runner.tcl holds every other script
+# to it). A run is batch mode, in the deck's folder beside a copy of the kit's spinit (ngbehavior=hsa
+# etc.), with one OpenMP thread: ngspice is built with OpenMP and otherwise starts a thread per core,
+# which spin against each other and against the other runs (160 s instead of 6 s for one deck on two
+# cores). Each run is counted: when SPICE_RUNLOG is set (make test), one line "group<TAB>deck" is
+# appended to it, the group from TEST_GROUP. Returns a pipe that reaches EOF when ngspice exits;
+# spice::finish closes it.
+proc spice::launch {deck {log ""}} {
     set dir [file dirname $deck]
-    set spinit [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]
-    file copy -force $spinit [file join $dir .spiceinit]
+    if {$log eq ""} { set log [file rootname $deck].log }
+    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $dir .spiceinit]
+    set ::env(OMP_NUM_THREADS) 1
+    if {[info exists ::env(SPICE_RUNLOG)] && $::env(SPICE_RUNLOG) ne ""} {
+        set g [expr {[info exists ::env(TEST_GROUP)] ? $::env(TEST_GROUP) : "-"}]
+        set f [open $::env(SPICE_RUNLOG) a]; puts $f "$g\t[file normalize $deck]"; close $f
+    }
+    return [open "|sh -c {cd [list $dir] && exec ngspice -b [list [file tail $deck]] > [list [file normalize $log]] 2>&1}" r]
+}
+
+# Wait for a launched run; returns "" or why it failed (non-zero exit, killed).
+proc spice::finish {ch} {
+    read $ch
+    if {[catch {close $ch} err]} { return $err }
+    return ""
+}
+
+# Run one deck and wait for it; stops on a non-zero exit or a failure line of its log.
+proc spice::run {deck} {
     set log [file rootname $deck].log
-    set rc [catch {exec sh -c "cd [list $dir] && ngspice -b [list [file tail $deck]] > [list [file tail $log]] 2>&1"} err]
-    if {$rc} { spice::die "ngspice failed on $deck (see $log): $err" }
+    set err [spice::finish [spice::launch $deck $log]]
+    if {$err ne ""} { spice::die "ngspice failed on $deck (see $log): $err" }
     spice::check_log $log $deck
     return $log
 }

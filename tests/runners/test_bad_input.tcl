@@ -17,7 +17,7 @@ expect_fail devchar_bad_temperature {temperature 'hot' is not a number} tclsh tc
 expect_fail probe_bad_section {unknown process section 'typical'} tclsh tcl/core_probe.tcl typical 27 -0.30 $tmp/c
 expect_fail probe_bad_offset {DVCM 'x' is not a number} tclsh tcl/core_probe.tcl tt 27 x $tmp/d
 # a .meas that does not resolve must stop the run with the deck named
-expect_fail unresolved_meas_is_an_error {meas_fails.spice} tclsh tests/sizing/run_deck.tcl tests/cases/meas_fails.spice $tmp/f vx
+expect_fail unresolved_meas_is_an_error {meas_fails.spice} tclsh tcl/run_deck.tcl tests/cases/meas_fails.spice $tmp/f vx
 # an analysis that cannot run (the kit lib path broken) must stop with the deck named
 set env(PDK_ROOT) /nonexistent
 expect_fail devchar_missing_kit {combined lib not found} tclsh tcl/devchar.tcl tt 27 $tmp/e
