@@ -13,9 +13,10 @@ NPROC   := $(shell nproc 2>/dev/null || echo 2)
 MAKEFLAGS += -j$(NPROC)
 TOOLS   := ngspice tclsh magic netgen
 export PDK_ROOT ?= /opt/pdk
-# ngspice is built with OpenMP: one thread per run. Runs are parallel processes (make -j, the
-# drivers' own job lists); threads would spin against them on a small machine. The shared runner
-# (tcl/lib/spice.tcl) sets it too, for a driver started by hand.
+# One thread per process: runs are parallel processes (make -j, the drivers' own job lists), and
+# OpenMP threads spin against them on a small machine. ngspice itself obeys only its num_threads
+# variable, which the shared runner (tcl/lib/spice.tcl) sets in each run's .spiceinit; this export
+# holds the OpenMP runtime of every other tool to one thread too.
 export OMP_NUM_THREADS := 1
 
 .DEFAULT_GOAL := all

@@ -62,10 +62,12 @@ I_MAX, HD3_MAX, T_RANGE = spec_limits()
 
 
 def read_devices(path):
+    """Device table of tcl/collect_devchar.tcl ("#" lines are comments)."""
     rows = {}
     with open(path) as f:
-        head = f.readline().split()
-        for line in f:
+        lines = [l for l in f if l.strip() and not l.startswith("#")]
+        head = lines[0].split()
+        for line in lines[1:]:
             v = line.split()
             r = dict(zip(head, v))
             rows[(r["section"], int(r["temp"]))] = {k: float(r[k]) for k in head[3:]}
@@ -73,7 +75,18 @@ def read_devices(path):
 
 
 def read_probe(root):
+    """Probe results: a folder of <sec>_<temp>_<dvcm>/probe.tsv (tcl/core_probe.tcl), or one table
+    with the columns section temp dvcm rail vcm gm iunit hd3 (tests/cases/sizing_probe.tsv)."""
     data = {}
+    if os.path.isfile(root):
+        rows = {}
+        with open(root) as f:
+            for line in f:
+                p = line.split()
+                if not p or p[0].startswith("#") or p[0] == "section":
+                    continue
+                rows.setdefault((p[0], int(p[1]), float(p[2])), []).append([float(x) for x in p[3:]])
+        data = {k: np.array(v) for k, v in rows.items()}
     for path in glob.glob(os.path.join(root, "*", "probe.tsv")):
         sec, temp, dv = os.path.basename(os.path.dirname(path)).split("_")
         arr = np.loadtxt(path, skiprows=1, ndmin=2)

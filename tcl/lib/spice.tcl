@@ -35,16 +35,24 @@ proc spice::render {template subs outfile} {
 }
 
 # The one place the project starts ngspice (tests/runners/test_one_runner.tcl holds every other script
-# to it). A run is batch mode, in the deck's folder beside a copy of the kit's spinit (ngbehavior=hsa
-# etc.), with one OpenMP thread: ngspice is built with OpenMP and otherwise starts a thread per core,
-# which spin against each other and against the other runs (160 s instead of 6 s for one deck on two
-# cores). Each run is counted: when SPICE_RUNLOG is set (make test), one line "group<TAB>deck" is
-# appended to it, the group from TEST_GROUP. Returns a pipe that reaches EOF when ngspice exits;
+# to it). A run is batch mode, in the deck's folder, with one OpenMP thread. ngspice is built with
+# OpenMP and sets its own thread count from the variable num_threads (2 when unset), so
+# OMP_NUM_THREADS alone does not hold it: two runs on two cores then spin on each other's barriers
+# (a core_probe deck: over 90 s each instead of 7.8 s). The deck's .spiceinit is the kit's spinit
+# (ngbehavior=hsa etc.) with "set num_threads=1" after it; OMP_NUM_THREADS=1 is set as well.
+# Each run is counted: when SPICE_RUNLOG is set (make test), one line "group<TAB>deck" is appended
+# to it, the group from TEST_GROUP. Returns a pipe that reaches EOF when ngspice exits;
 # spice::finish closes it.
 proc spice::launch {deck {log ""}} {
     set dir [file dirname $deck]
     if {$log eq ""} { set log [file rootname $deck].log }
-    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $dir .spiceinit]
+    set spinit [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]
+    if {![file readable $spinit]} { spice::die "kit spinit not found: $spinit" }
+    set f [open $spinit]; set init [read $f]; close $f
+    set f [open [file join $dir .spiceinit] w]
+    puts $f [string trimright $init]
+    puts $f "* one thread per run (tcl/lib/spice.tcl): runs are parallel processes\nset num_threads=1"
+    close $f
     set ::env(OMP_NUM_THREADS) 1
     if {[info exists ::env(SPICE_RUNLOG)] && $::env(SPICE_RUNLOG) ne ""} {
         set g [expr {[info exists ::env(TEST_GROUP)] ? $::env(TEST_GROUP) : "-"}]

@@ -3,8 +3,9 @@
 # tcl/lib/spice.tcl), which gives it one OpenMP thread and counts it for `make test`.
 #  - no other script, fragment or test starts ngspice (tests/runners/scan_ngspice.tcl over the
 #    repository), and the scan does see each planted route (tests/cases/driver_own_ngspice.*);
-#  - the runner, given a stand-in ngspice on PATH, starts it with OMP_NUM_THREADS=1 even when the
-#    caller's environment says 8, logs the run under the caller's group, and stops on its failure;
+#  - the runner, given a stand-in ngspice on PATH, starts it with one thread (num_threads=1 in the
+#    .spiceinit beside the deck, which is what ngspice obeys, and OMP_NUM_THREADS=1 even when the
+#    caller's environment says 8), logs the run under the caller's group, and stops on its failure;
 #  - the Makefile hands OMP_NUM_THREADS=1 to every recipe.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
@@ -61,7 +62,12 @@ set omp [slurp $dir/omp_seen.txt]
 result runner_one_thread [expr {$rc == 0 && $omp eq "1"}] "exit $rc ($out); the stand-in saw OMP_NUM_THREADS=$omp"
 set args [slurp $dir/args_seen.txt]
 result runner_batch_mode [expr {$args eq "-b meas_fails.spice"}] "arguments '$args'"
-result runner_spinit_beside_deck [file exists $dir/.spiceinit] "no .spiceinit in $dir"
+# ngspice takes its thread count from num_threads (2 when unset), not from OMP_NUM_THREADS: the
+# .spiceinit beside the deck must be the kit's spinit with num_threads=1 set after it
+set init [slurp $dir/.spiceinit]
+set kit [slurp [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit]]
+result runner_spiceinit_one_thread [expr {[string first $kit $init] == 0 && [regexp -line {^set num_threads=1$} [string range $init [string length $kit] end]]}] \
+    "$dir/.spiceinit is not the kit spinit followed by 'set num_threads=1': $init"
 set log [slurp $env(SPICE_RUNLOG)]
 result runner_counts_the_run [expr {$log eq "probe_group\t[file normalize $dir/meas_fails.spice]"}] "run log '$log'"
 set env(FAKE_FAIL) 1

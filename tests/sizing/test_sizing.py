@@ -1,7 +1,17 @@
-"""Milestone-1 sizing checks: the chosen point meets the limits in force at every in-range corner,
+"""Sizing checks (milestone 1): the chosen point meets the limits in force at every in-range corner,
 the device table is physical and its corner labels are what the devices do, and the sizing script
 refuses a specification it cannot meet (planted fault: the brief's 250 uA unit current with the
-other limits unchanged)."""
+other limits unchanged).
+
+The sizing is a study of the main job (make sizing: 125 probe cases, 15 device cases). make test
+runs it on the study's committed case (tests/cases/sizing_probe.tsv, sizing_devices.tsv, written
+by tests/cases/sizing_case.tcl) and holds one live case of each study against it: the core probe
+at tt/27 C and the device fits at tt, sf and fs at 27 C, which also give the corner labels. A case
+whose benches changed since it was written, or that no longer matches the live run, fails.
+
+usage: test_sizing.py SIZING_TSV DEVICES PROBE LIVE_PROBE_DIR LIVE_DEVCHAR_DIR
+  PROBE: the probe folder or the case table; LIVE_*: build/sky130/probe, build/sky130/devchar
+"""
 import os
 import shutil
 import subprocess
@@ -31,7 +41,54 @@ def read_sizing(path):
     return out
 
 
-def main(sizing_tsv, devices_tsv, probe_dir):
+def read_case_sources(path):
+    """The "# sources: file sha256 ..." header of a case file, as {file: sha256}; {} if none."""
+    with open(path) as f:
+        for line in f:
+            if line.startswith("# sources:"):
+                p = line.split()[2:]
+                return dict(zip(p[0::2], p[1::2]))
+            if not line.startswith("#"):
+                break
+    return {}
+
+
+def sha256(path):
+    import hashlib
+    with open(path, "rb") as f:
+        return hashlib.sha256(f.read()).hexdigest()
+
+
+def read_devchar(path):
+    """One case of tcl/devchar.tcl: "name value" lines."""
+    out = {}
+    with open(path) as f:
+        for line in f:
+            p = line.split()
+            if len(p) == 2 and not p[0].startswith("#"):
+                out[p[0]] = float(p[1])
+    return out
+
+
+def probe_mismatch(case, live):
+    """Largest relative gm and current differences (where gm > 10 uA/V) and HD3 difference in dB
+    of one probe case against its live run, rail by rail; None if the rails differ."""
+    if case.shape != live.shape or abs(case[:, 0] - live[:, 0]).max() > 1e-6:
+        return None
+    m = case[:, 2] > 10e-6
+    dg = float(abs(case[m, 2] / live[m, 2] - 1).max())
+    di = float(abs(case[m, 3] / live[m, 3] - 1).max())
+    dh = float(abs(case[m, 4] - live[m, 4]).max())
+    return dg, di, dh
+
+
+# a case matches its live run when gm and current agree within 1 % and HD3 within 0.5 dB (the
+# same deck on the same kit reproduces to the printed digits; a model or bench change moves more)
+PROBE_TOL = (0.01, 0.01, 0.5)
+DEV_TOL_K, DEV_TOL_VT = 0.005, 0.002    # relative, V
+
+
+def main(sizing_tsv, devices_tsv, probe_dir, live_probe, live_devchar):
     s = read_sizing(sizing_tsv)
     i_max, hd3_max, (t0, t1) = sizing.spec_limits()
     temps = [t for t in (0, 27, 70) if t0 <= t <= t1]
@@ -52,7 +109,9 @@ def main(sizing_tsv, devices_tsv, probe_dir):
           f"Wp/Wn {s['Wp']/s['Wn']:.2f}, (1.11) {r:.2f}, corners {min(ratios):.2f}..{max(ratios):.2f}")
     body = [k for k, v in dev.items() if not (v["Vt_nb"] > v["Vt_n"] and v["Vt_pb"] > v["Vt_p"])]
     check("body_effect_raises_thresholds", not body, f"no body effect at {body}")
-    tt, sf, fs = dev[("tt", 27)], dev[("sf", 27)], dev[("fs", 27)]
+    # the corner labels, on the live fits
+    live = {sec: read_devchar(os.path.join(live_devchar, f"{sec}_27", "devchar.tsv")) for sec in ("tt", "sf", "fs")}
+    tt, sf, fs = live["tt"], live["sf"], live["fs"]
     check("sf_section_is_n_fast_p_slow", sf["Vt_n"] < tt["Vt_n"] and sf["Vt_p"] > tt["Vt_p"],
           f"sf Vtn {sf['Vt_n']} Vtp {sf['Vt_p']} vs tt {tt['Vt_n']} {tt['Vt_p']}")
     check("fs_section_is_n_slow_p_fast", fs["Vt_n"] > tt["Vt_n"] and fs["Vt_p"] < tt["Vt_p"],
@@ -61,6 +120,36 @@ def main(sizing_tsv, devices_tsv, probe_dir):
     for vl in (1.55, 1.65):
         a, b = s[f"hand_vcm_opt_VL{vl}"], s[f"hand_vcm_rule_VL{vl}"]
         check(f"hand_vcm_ground_rule_VL{vl}", abs(a - b) < 0.01, f"stationary {a:.3f} V vs rule {b:.3f} V")
+
+    # the study's data against its live cases
+    for sec in ("tt", "sf", "fs"):
+        c, l = dev[(sec, 27)], live[sec]
+        bad = [k for k in ("K_n", "K_p", "K_nb", "K_pb") if abs(c[k] / l[k] - 1) > DEV_TOL_K]
+        bad += [k for k in ("Vt_n", "Vt_p", "Vt_nb", "Vt_pb") if abs(c[k] - l[k]) > DEV_TOL_VT]
+        check(f"devices_{sec}_27_match_live", not bad,
+              "; ".join(f"{k} {c[k]:.4g} table, {l[k]:.4g} live" for k in bad))
+    data = sizing.read_probe(probe_dir)
+    dv = s["dvcm"]
+    key = ("tt", 27, round(dv, 2))
+    lp = os.path.join(live_probe, f"tt_27_{dv:.2f}", "probe.tsv")
+    import numpy as np
+    mm = probe_mismatch(data[key], np.loadtxt(lp, skiprows=1, ndmin=2)) if key in data else None
+    check("probe_tt_27_matches_live", mm is not None and all(x <= t for x, t in zip(mm, PROBE_TOL)),
+          f"tt/27 C at dvcm {dv:+.2f}: " + ("no such case or other rails" if mm is None else
+          f"gm {mm[0]*100:.2f} %, current {mm[1]*100:.2f} %, HD3 {mm[2]:.2f} dB against {PROBE_TOL}"))
+    # planted: a case 2 % off in gm is seen
+    if key in data:
+        off = data[key].copy(); off[:, 2] *= 1.02
+        mm = probe_mismatch(off, np.loadtxt(lp, skiprows=1, ndmin=2))
+        check("fault_probe_case_2pct_gm_seen", mm is not None and mm[0] > PROBE_TOL[0], f"mismatch {mm}")
+    # committed case files: written from the benches as they are now
+    for case in (probe_dir, devices_tsv):
+        if os.path.abspath(case).startswith(os.path.join(ROOT, "tests", "cases") + os.sep):
+            src = read_case_sources(case)
+            stale = [f for f, h in src.items() if not os.path.exists(os.path.join(ROOT, f)) or sha256(os.path.join(ROOT, f)) != h]
+            check(f"case_current_{os.path.basename(case)}", src and not stale,
+                  f"sources changed since it was written: {stale or 'no sources header'} "
+                  "(make sizing, then tclsh tests/cases/sizing_case.tcl)")
 
     # planted fault: the brief's 250 uA with HD3 -40 dBc is not reachable; sizing must refuse it
     with tempfile.TemporaryDirectory() as tmp:
@@ -80,4 +169,6 @@ def main(sizing_tsv, devices_tsv, probe_dir):
 
 
 if __name__ == "__main__":
-    sys.exit(1 if main(*sys.argv[1:4]) else 0)
+    if len(sys.argv) != 6:
+        sys.exit(__doc__)
+    sys.exit(1 if main(*sys.argv[1:6]) else 0)
