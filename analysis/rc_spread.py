@@ -29,7 +29,7 @@ L_UNIT = 10.0
 
 
 def read_meas(path):
-    rows = [ln.split("\t") for ln in Path(path).read_text().splitlines() if ln.strip()]
+    rows = [ln.split("\t") for ln in Path(path).read_text().splitlines() if ln.strip() and not ln.startswith("#")]
     head, body = rows[0], rows[1:]
     table = {}
     for r in body:

@@ -22,7 +22,24 @@ $(RCS_OUT) &: $(VENV)/.stamp $(RCS_MEAS) analysis/rc_spread.py
 	$(PY) analysis/rc_spread.py $(RCS_MEAS) $(PDK_ROOT) $(BUILD)/analysis/rc_spread.tsv \
 	  $(BUILD)/analysis/rc_spread.md
 
+# make test (SHORT=1): the analysis on the committed case (tests/cases/rc_meas.tsv, from
+# tests/cases/study_cases.tcl after make rcspread) and tt, ll, hh at 27 C run live against it.
+# After make rcspread, a plain make test-analysis_rc holds the full characterisation instead.
+RCS_LIVE     := $(BUILD)/sky130/rcspread_live/rc_meas.tsv
+RCS_CASE     := $(BUILD)/rc_case
+$(RCS_LIVE): $(RCS_DECK) $(RCS_RUNNER) tcl/lib/spice.tcl
+	tclsh $(RCS_RUNNER) -deck $(RCS_DECK) -out $(@D) -sections "tt ll hh" -temps 27 -j $(NPROC)
+$(RCS_CASE)/rc_spread.tsv $(RCS_CASE)/rc_spread.md &: $(VENV)/.stamp tests/cases/rc_meas.tsv analysis/rc_spread.py
+	@mkdir -p $(RCS_CASE)
+	$(PY) analysis/rc_spread.py tests/cases/rc_meas.tsv $(PDK_ROOT) $(RCS_CASE)/rc_spread.tsv $(RCS_CASE)/rc_spread.md
+
 TEST_GROUPS += analysis_rc
+ifeq ($(SHORT),1)
+test-analysis_rc: $(RCS_CASE)/rc_spread.tsv $(RCS_LIVE) tests/analysis/test_rc_spread.py
+	$(call run_test,analysis_rc,$(PY) tests/analysis/test_rc_spread.py tests/cases/rc_meas.tsv \
+	  $(RCS_CASE)/rc_spread.tsv $(RCS_RUNNER) $(RCS_DECK) $(RCS_LIVE))
+else
 test-analysis_rc: $(RCS_OUT) tests/analysis/test_rc_spread.py
 	$(call run_test,analysis_rc,$(PY) tests/analysis/test_rc_spread.py $(RCS_MEAS) \
-	  $(BUILD)/analysis/rc_spread.tsv $(RCS_RUNNER) $(RCS_DECK))
+	  $(BUILD)/analysis/rc_spread.tsv $(RCS_RUNNER) $(RCS_DECK) $(RCS_MEAS))
+endif

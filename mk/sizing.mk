@@ -18,7 +18,7 @@ $(BUILD)/analysis/sizing.tsv: analysis/sizing.py $(PROBE_TSVS) $(BUILD)/analysis
 	@mkdir -p $(@D); $(PY) analysis/sizing.py --probe $(BUILD)/sky130/probe --devices $(BUILD)/analysis/sky130_devices.tsv --out $@ --md $(BUILD)/analysis/sizing.md
 
 # make test (SHORT=1): the study's committed case (tests/cases/sizing_*.tsv, from
-# tests/cases/sizing_case.tcl after make sizing) through analysis/sizing.py, held against one live
+# tests/cases/study_cases.tcl after make sizing) through analysis/sizing.py, held against one live
 # probe case (tt/27 C at the chosen offset) and the live device fits at tt, sf, fs, 27 C. After
 # make sizing, a plain make test-sizing holds the full study instead.
 SIZING_CASE    := $(BUILD)/sizing_case

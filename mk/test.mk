@@ -31,3 +31,8 @@ TEST_GROUPS += runners
 test-runners:
 	$(call run_test,runners,rc=0; for t in tests/runners/test_bad_input.tcl tests/runners/test_one_runner.tcl; do \
 	  tclsh $$t || rc=1; done; exit $$rc)
+
+## study-cases  rewrite the studies' CI cases (tests/cases/sizing_*.tsv, rc_meas.tsv) from the main job's runs
+.PHONY: study-cases
+study-cases: $(BUILD)/analysis/sizing.tsv $(RCS_MEAS)
+	tclsh tests/cases/study_cases.tcl

@@ -49,10 +49,18 @@ proc spice::launch {deck {log ""}} {
     set spinit [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]
     if {![file readable $spinit]} { spice::die "kit spinit not found: $spinit" }
     set f [open $spinit]; set init [read $f]; close $f
-    set f [open [file join $dir .spiceinit] w]
-    puts $f [string trimright $init]
-    puts $f "* one thread per run (tcl/lib/spice.tcl): runs are parallel processes\nset num_threads=1"
-    close $f
+    set init "[string trimright $init]\n* one thread per run (tcl/lib/spice.tcl): runs are parallel processes\nset num_threads=1\n"
+    # several runs may share a folder and start together: the file is replaced by a rename, never
+    # rewritten in place, so that an ngspice reading it never sees it half written (without
+    # ngbehavior=hsa the kit's models fail their parameter checks)
+    set target [file join $dir .spiceinit]
+    set old ""
+    if {[file exists $target]} { set f [open $target]; set old [read $f]; close $f }
+    if {$old ne $init} {
+        set tmp $target.[pid].tmp
+        set f [open $tmp w]; puts -nonewline $f $init; close $f
+        file rename -force $tmp $target
+    }
     set ::env(OMP_NUM_THREADS) 1
     if {[info exists ::env(SPICE_RUNLOG)] && $::env(SPICE_RUNLOG) ne ""} {
         set g [expr {[info exists ::env(TEST_GROUP)] ? $::env(TEST_GROUP) : "-"}]

@@ -1,7 +1,14 @@
 """Checks of the R/C spread stage. Prints "PASS name" / "FAIL name: why"; exits 1 if any failed.
 
-usage: test_rc_spread.py MEAS_TSV SPREAD_TSV RUNNER_TCL DECK
+The spread is a characterisation of the main job (make rcspread: 9 sections x 3 temperatures).
+make test runs the analysis on its committed case (tests/cases/rc_meas.tsv, written by
+tests/cases/study_cases.tcl) and holds the case against live runs (LIVE_TSV: tt, ll and hh at
+27 C); a case whose bench or runner changed since it was written fails.
+
+usage: test_rc_spread.py MEAS_TSV SPREAD_TSV RUNNER_TCL DECK LIVE_TSV
 """
+import hashlib
+import os
 import subprocess
 import sys
 import tempfile
@@ -19,8 +26,12 @@ def check(name, ok, why=""):
     print(f"PASS {name}" if ok else f"FAIL {name}: {why}")
 
 
+LIVE_TOL = 0.005   # relative: the same deck on the same kit reproduces to the printed digits
+ROOT = Path(__file__).resolve().parents[2]
+
+
 def read_tsv(path):
-    rows = [ln.split("\t") for ln in Path(path).read_text().splitlines() if ln.strip()]
+    rows = [ln.split("\t") for ln in Path(path).read_text().splitlines() if ln.strip() and not ln.startswith("#")]
     return [dict(zip(rows[0], r)) for r in rows[1:]]
 
 
@@ -32,8 +43,33 @@ def kit_unit_r(w, l, rs=2000.0, head=188.2):
     return rs * (l - 0.0592) / weff + 2 * head / (weff + 1.41)
 
 
-def main(meas_tsv, spread_tsv, runner, deck):
+def case_sources(path):
+    """{file: sha256} from a case file's "# sources:" line ({} if it has none)."""
+    for ln in Path(path).read_text().splitlines():
+        if ln.startswith("# sources:"):
+            p = ln.split()[2:]
+            return dict(zip(p[0::2], p[1::2]))
+    return {}
+
+
+def main(meas_tsv, spread_tsv, runner, deck, live_tsv):
     meas = {(r["section"], r["temp_C"]): r for r in read_tsv(meas_tsv)}
+
+    # the case against the live runs, and written from the bench as it is now
+    live = read_tsv(live_tsv)
+    for r in live:
+        c = meas.get((r["section"], r["temp_C"]))
+        off = {k: float(c[k]) / float(r[k]) - 1 for k in ("r035_ohm", "r069_ohm", "c_ff")} if c else {}
+        check(f"rc_meas_{r['section']}_{r['temp_C']}_matches_live",
+              bool(c) and all(abs(v) <= LIVE_TOL for v in off.values()),
+              "no such case" if not c else ", ".join(f"{k} {v*100:+.2f} %" for k, v in off.items()))
+    check("rc_meas_live_cases_run", len(live) >= 3, f"{len(live)} live cases")
+    if os.path.abspath(meas_tsv).startswith(str(ROOT / "tests" / "cases") + os.sep):
+        src = case_sources(meas_tsv)
+        stale = [f for f, h in src.items()
+                 if not (ROOT / f).exists() or hashlib.sha256((ROOT / f).read_bytes()).hexdigest() != h]
+        check("case_current_rc_meas.tsv", bool(src) and not stale,
+              f"sources changed since it was written: {stale or 'no sources header'} (make rcspread study-cases)")
     spread = {r["case"]: r for r in read_tsv(spread_tsv)}
 
     want = [(s, t) for s in SECTIONS for t in TEMPS]
@@ -80,6 +116,6 @@ def main(meas_tsv, spread_tsv, runner, deck):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
+    if len(sys.argv) != 6:
         sys.exit(__doc__)
     main(*sys.argv[1:])

@@ -5,7 +5,7 @@ other limits unchanged).
 
 The sizing is a study of the main job (make sizing: 125 probe cases, 15 device cases). make test
 runs it on the study's committed case (tests/cases/sizing_probe.tsv, sizing_devices.tsv, written
-by tests/cases/sizing_case.tcl) and holds one live case of each study against it: the core probe
+by tests/cases/study_cases.tcl) and holds one live case of each study against it: the core probe
 at tt/27 C and the device fits at tt, sf and fs at 27 C, which also give the corner labels. A case
 whose benches changed since it was written, or that no longer matches the live run, fails.
 
@@ -149,7 +149,7 @@ def main(sizing_tsv, devices_tsv, probe_dir, live_probe, live_devchar):
             stale = [f for f, h in src.items() if not os.path.exists(os.path.join(ROOT, f)) or sha256(os.path.join(ROOT, f)) != h]
             check(f"case_current_{os.path.basename(case)}", src and not stale,
                   f"sources changed since it was written: {stale or 'no sources header'} "
-                  "(make sizing, then tclsh tests/cases/sizing_case.tcl)")
+                  "(make sizing rcspread study-cases)")
 
     # planted fault: the brief's 250 uA with HD3 -40 dBc is not reachable; sizing must refuse it
     with tempfile.TemporaryDirectory() as tmp:
