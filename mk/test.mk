@@ -33,6 +33,9 @@ test-runners:
 	  tclsh $$t || rc=1; done; exit $$rc)
 
 ## study-cases  rewrite the studies' CI cases (tests/cases/sizing_*.tsv, rc_meas.tsv) from the main job's runs
-.PHONY: study-cases
+# (the main job checks them: study-cases-check fails when a committed case differs from its run)
+.PHONY: study-cases study-cases-check
 study-cases: $(BUILD)/analysis/sizing.tsv $(RCS_MEAS)
 	tclsh tests/cases/study_cases.tcl
+study-cases-check: $(BUILD)/analysis/sizing.tsv $(RCS_MEAS)
+	@tclsh tests/cases/study_cases.tcl -check

@@ -7,9 +7,14 @@
 # make test runs the analyses on them and holds a few live cases of each study against them
 # (tests/sizing/test_sizing.py, tests/analysis/test_rc_spread.py). Each file's header has the
 # sha256 of the benches and drivers it came from; the tests fail when one has changed since.
-# usage: tclsh tests/cases/study_cases.tcl   (reads build/, writes tests/cases/)
+# -check: write them into build/study_cases/ instead and exit 1 unless each equals the committed
+# one (the main job runs this after the studies: a stale case is an error there).
+# usage: tclsh tests/cases/study_cases.tcl ?-check?   (reads build/, writes tests/cases/)
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
+set check [expr {[lindex $argv 0] eq "-check"}]
+set out [expr {$check ? "build/study_cases" : "tests/cases"}]
+file mkdir $out
 proc die {msg} { puts stderr "ERROR: $msg"; exit 1 }
 proc slurp {file} {
     if {![file readable $file]} { die "$file missing: run make sizing rcspread first" }
@@ -18,7 +23,7 @@ proc slurp {file} {
 proc sources {files} { join [lmap s $files { list $s [lindex [exec sha256sum $s] 0] }] " " }
 # write tests/cases/NAME: two comment lines (what, sources), then BODY
 proc write_case {name what files body} {
-    set f [open [file join tests cases $name] w]
+    set f [open [file join $::out $name] w]
     puts $f "# $what, written by tests/cases/study_cases.tcl"
     puts $f "# sources: [sources $files]"
     puts -nonewline $f $body
@@ -44,4 +49,12 @@ write_case sizing_devices.tsv "device table (tcl/devchar.tcl, tcl/collect_devcha
     [slurp build/analysis/sky130_devices.tsv]
 write_case rc_meas.tsv "unit res_xhigh_po and MIM (tcl/rc_spread.tcl) over the sections at -40/27/85 C" \
     {benches/sky130/rc_spread.spice tcl/rc_spread.tcl} [slurp build/sky130/rcspread/rc_meas.tsv]
-puts "wrote tests/cases/sizing_probe.tsv (dvcm $dvcm), sizing_devices.tsv, rc_meas.tsv"
+set names {sizing_probe.tsv sizing_devices.tsv rc_meas.tsv}
+if {!$check} { puts "wrote tests/cases/: [join $names {, }] (dvcm $dvcm)"; exit 0 }
+set stale {}
+foreach n $names {
+    set a [file join tests cases $n]
+    if {![file exists $a] || [slurp $a] ne [slurp [file join $out $n]]} { lappend stale $n }
+}
+if {[llength $stale]} { die "committed CI cases differ from this run's studies: [join $stale {, }] (make study-cases)" }
+puts "study cases: tests/cases/[join $names {, }] equal this run's studies"
