@@ -46,6 +46,7 @@ proc spice::render {template subs outfile} {
 proc spice::launch {deck {log ""}} {
     set dir [file dirname $deck]
     if {$log eq ""} { set log [file rootname $deck].log }
+    if {![info exists ::env(PDK_ROOT)]} { spice::die "PDK_ROOT is not set" }
     set spinit [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]
     if {![file readable $spinit]} { spice::die "kit spinit not found: $spinit" }
     set f [open $spinit]; set init [read $f]; close $f

@@ -79,6 +79,8 @@ result runner_counts_a_failed_run [expr {$n == 2}] "$n lines in the run log afte
 
 # --- make: every recipe sees one thread, whatever the caller's environment says
 set env(MAKEFLAGS) ""
+# (this make is the test's own: its recipe must not be charged to the run that called the test)
+unset -nocomplain env(TEST_TIMES) env(SPICE_RUNLOG) env(TEST_GROUP)
 set rc [catch {exec make -s --no-print-directory -C $root --eval {omp-probe: ; @echo "omp=$$OMP_NUM_THREADS"} omp-probe} out]
 result make_exports_one_thread [expr {$rc == 0 && [regexp -line {^omp=1$} $out]}] "exit $rc: $out"
 exit [expr {$fails > 0}]
