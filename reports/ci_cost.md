@@ -21,11 +21,15 @@ fails on any other script that starts ngspice (and on each planted route in
 `tests/cases/driver_own_ngspice.*`), and checks what the runner hands a stand-in ngspice.
 
 ## Before and after
-| | before (11eb4b3: OMP_NUM_THREADS=1 exported, nothing moved) | after |
+| | before (11eb4b3: OMP_NUM_THREADS=1 exported, nothing moved) | after (199983b) |
 |---|---|---|
-| two-core wall time | stopped at 61.7 min: 2 of 14 groups done, 130 ngspice runs | 15.5 min (930 s), 198 passed, 0 failed, 3 known open |
+| two-core wall time | stopped at 61.7 min: 2 of 14 groups done, 130 ngspice runs | 12.0 min (721 s), 198 passed, 0 failed, 3 known open |
 | ngspice runs | (not finished) | 246 |
-| slowest groups (time, s) | sizing 5625 (23 runs), lpf3 797, ibias 502, sim_ci 332, analysis_rc 110, when stopped | lpf3 543, tune 353, sim_fault 258, veriloga 202, ibias 168 |
+| slowest groups (time, s) | sizing 5625 (23 runs), lpf3 797, ibias 502, sim_ci 332, analysis_rc 110, when stopped | lpf3 407, tune 296, sim_fault 190, veriloga 167, sim_ci 108 |
+| eight cores (no taskset) | 10 min 58 s at stop 11 (be03869) | 3.7 min (219 s) |
+
+A two-core run of be8187a (the same tests) beside the main job on the other six cores took
+15.5 min (930 s); the 12.0 min run had the machine to itself.
 
 The issue's baseline, 25.9 min with `OMP_NUM_THREADS=1` exported by hand, was not reproduced: with
 that export alone each core_probe run took 288..407 s of its recipe here, and each device fit about 100 s.
