@@ -87,10 +87,11 @@ def read_probe(root):
                     continue
                 rows.setdefault((p[0], int(p[1]), float(p[2])), []).append([float(x) for x in p[3:]])
         data = {k: np.array(v) for k, v in rows.items()}
-    for path in glob.glob(os.path.join(root, "*", "probe.tsv")):
-        sec, temp, dv = os.path.basename(os.path.dirname(path)).split("_")
-        arr = np.loadtxt(path, skiprows=1, ndmin=2)
-        data[(sec, int(temp), float(dv))] = arr    # columns: rail vcm gm iunit hd3
+    else:
+        for path in glob.glob(os.path.join(root, "*", "probe.tsv")):
+            sec, temp, dv = os.path.basename(os.path.dirname(path)).split("_")
+            arr = np.loadtxt(path, skiprows=1, ndmin=2)
+            data[(sec, int(temp), float(dv))] = arr    # columns: rail vcm gm iunit hd3
     if not data:
         sys.exit(f"sizing: no probe results under {root}")
     return data

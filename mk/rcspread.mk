@@ -41,5 +41,5 @@ test-analysis_rc: $(RCS_CASE)/rc_spread.tsv $(RCS_LIVE) tests/analysis/test_rc_s
 else
 test-analysis_rc: $(RCS_OUT) tests/analysis/test_rc_spread.py
 	$(call run_test,analysis_rc,$(PY) tests/analysis/test_rc_spread.py $(RCS_MEAS) \
-	  $(BUILD)/analysis/rc_spread.tsv $(RCS_RUNNER) $(RCS_DECK) $(RCS_MEAS))
+	  $(BUILD)/analysis/rc_spread.tsv $(RCS_RUNNER) $(RCS_DECK))
 endif

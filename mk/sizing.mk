@@ -36,7 +36,7 @@ test-sizing: $(SIZING_CASE)/sizing.tsv $(SIZING_LIVE) tests/sizing/test_sizing.p
 else
 test-sizing: $(BUILD)/analysis/sizing.tsv tests/sizing/test_sizing.py
 	$(call run_test,sizing,$(PY) tests/sizing/test_sizing.py $(BUILD)/analysis/sizing.tsv $(BUILD)/analysis/sky130_devices.tsv \
-	  $(BUILD)/sky130/probe $(BUILD)/sky130/probe $(BUILD)/sky130/devchar)
+	  $(BUILD)/sky130/probe)
 endif
 $(BUILD)/analysis/sizing.md: $(BUILD)/analysis/sizing.tsv
 	@test -s $@ || { echo "ERROR: $@ missing after sizing.py"; exit 1; }

@@ -5,14 +5,16 @@ make test runs the analysis on its committed case (tests/cases/rc_meas.tsv, writ
 tests/cases/study_cases.tcl) and holds the case against live runs (LIVE_TSV: tt, ll and hh at
 27 C); a case whose bench or runner changed since it was written fails.
 
-usage: test_rc_spread.py MEAS_TSV SPREAD_TSV RUNNER_TCL DECK LIVE_TSV
+usage: test_rc_spread.py MEAS_TSV SPREAD_TSV RUNNER_TCL DECK [LIVE_TSV]
+  (without LIVE_TSV: the full characterisation of make rcspread, no case to hold)
 """
-import hashlib
-import os
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+import study_case  # noqa: E402
 
 SECTIONS = ["tt", "ll", "hh", "hl", "lh", "ss", "ff", "sf", "fs"]
 TEMPS = ["-40", "27", "85"]
@@ -27,7 +29,6 @@ def check(name, ok, why=""):
 
 
 LIVE_TOL = 0.005   # relative: the same deck on the same kit reproduces to the printed digits
-ROOT = Path(__file__).resolve().parents[2]
 
 
 def read_tsv(path):
@@ -43,19 +44,8 @@ def kit_unit_r(w, l, rs=2000.0, head=188.2):
     return rs * (l - 0.0592) / weff + 2 * head / (weff + 1.41)
 
 
-def case_sources(path):
-    """{file: sha256} from a case file's "# sources:" line ({} if it has none)."""
-    for ln in Path(path).read_text().splitlines():
-        if ln.startswith("# sources:"):
-            p = ln.split()[2:]
-            return dict(zip(p[0::2], p[1::2]))
-    return {}
-
-
-def main(meas_tsv, spread_tsv, runner, deck, live_tsv):
-    meas = {(r["section"], r["temp_C"]): r for r in read_tsv(meas_tsv)}
-
-    # the case against the live runs, and written from the bench as it is now
+def check_case(meas, meas_tsv, live_tsv):
+    """The committed case against the live runs, and written from the bench as it is now."""
     live = read_tsv(live_tsv)
     for r in live:
         c = meas.get((r["section"], r["temp_C"]))
@@ -64,12 +54,17 @@ def main(meas_tsv, spread_tsv, runner, deck, live_tsv):
               bool(c) and all(abs(v) <= LIVE_TOL for v in off.values()),
               "no such case" if not c else ", ".join(f"{k} {v*100:+.2f} %" for k, v in off.items()))
     check("rc_meas_live_cases_run", len(live) >= 3, f"{len(live)} live cases")
-    if os.path.abspath(meas_tsv).startswith(str(ROOT / "tests" / "cases") + os.sep):
-        src = case_sources(meas_tsv)
-        stale = [f for f, h in src.items()
-                 if not (ROOT / f).exists() or hashlib.sha256((ROOT / f).read_bytes()).hexdigest() != h]
-        check("case_current_rc_meas.tsv", bool(src) and not stale,
-              f"sources changed since it was written: {stale or 'no sources header'} (make rcspread study-cases)")
+    if study_case.is_case(meas_tsv):
+        stale = study_case.stale_sources(meas_tsv)
+        check("case_current_rc_meas.tsv", not stale,
+              f"sources changed since it was written: {stale} (make rcspread study-cases)")
+
+
+def main(meas_tsv, spread_tsv, runner, deck, live_tsv=None):
+    meas = {(r["section"], r["temp_C"]): r for r in read_tsv(meas_tsv)}
+
+    if live_tsv:
+        check_case(meas, meas_tsv, live_tsv)
     spread = {r["case"]: r for r in read_tsv(spread_tsv)}
 
     want = [(s, t) for s in SECTIONS for t in TEMPS]
@@ -116,6 +111,6 @@ def main(meas_tsv, spread_tsv, runner, deck, live_tsv):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 6:
+    if len(sys.argv) not in (5, 6):
         sys.exit(__doc__)
     main(*sys.argv[1:])

@@ -9,8 +9,10 @@ by tests/cases/study_cases.tcl) and holds one live case of each study against it
 at tt/27 C and the device fits at tt, sf and fs at 27 C, which also give the corner labels. A case
 whose benches changed since it was written, or that no longer matches the live run, fails.
 
-usage: test_sizing.py SIZING_TSV DEVICES PROBE LIVE_PROBE_DIR LIVE_DEVCHAR_DIR
-  PROBE: the probe folder or the case table; LIVE_*: build/sky130/probe, build/sky130/devchar
+usage: test_sizing.py SIZING_TSV DEVICES PROBE [LIVE_PROBE_DIR LIVE_DEVCHAR_DIR]
+  PROBE: the probe folder or the case table; LIVE_*: build/sky130/probe, build/sky130/devchar.
+  Without the live folders (the full study of make sizing) the corner labels are read from the
+  device table and there is no case to hold against a live run.
 """
 import os
 import shutil
@@ -18,9 +20,13 @@ import subprocess
 import sys
 import tempfile
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "analysis"))
+sys.path.insert(0, os.path.join(ROOT, "tests", "lib"))
 import sizing  # noqa: E402
+import study_case  # noqa: E402
 
 fails = 0
 
@@ -39,24 +45,6 @@ def read_sizing(path):
             n, v = line.split("\t")[:2]
             out[n] = float(v)
     return out
-
-
-def read_case_sources(path):
-    """The "# sources: file sha256 ..." header of a case file, as {file: sha256}; {} if none."""
-    with open(path) as f:
-        for line in f:
-            if line.startswith("# sources:"):
-                p = line.split()[2:]
-                return dict(zip(p[0::2], p[1::2]))
-            if not line.startswith("#"):
-                break
-    return {}
-
-
-def sha256(path):
-    import hashlib
-    with open(path, "rb") as f:
-        return hashlib.sha256(f.read()).hexdigest()
 
 
 def read_devchar(path):
@@ -88,7 +76,35 @@ PROBE_TOL = (0.01, 0.01, 0.5)
 DEV_TOL_K, DEV_TOL_VT = 0.005, 0.002    # relative, V
 
 
-def main(sizing_tsv, devices_tsv, probe_dir, live_probe, live_devchar):
+def check_case(dev, live, data, dv, live_probe, cases):
+    """The study's committed case against its live runs: the device fits at 27 C and the core
+    probe at tt/27 C at the chosen offset DV; and each case file current with its sources."""
+    for sec in ("tt", "sf", "fs"):
+        c, l = dev[(sec, 27)], live[sec]
+        bad = [k for k in ("K_n", "K_p", "K_nb", "K_pb") if abs(c[k] / l[k] - 1) > DEV_TOL_K]
+        bad += [k for k in ("Vt_n", "Vt_p", "Vt_nb", "Vt_pb") if abs(c[k] - l[k]) > DEV_TOL_VT]
+        check(f"devices_{sec}_27_match_live", not bad,
+              "; ".join(f"{k} {c[k]:.4g} table, {l[k]:.4g} live" for k in bad))
+    key = ("tt", 27, round(dv, 2))
+    lp = os.path.join(live_probe, f"tt_27_{dv:.2f}", "probe.tsv")
+    mm = probe_mismatch(data[key], np.loadtxt(lp, skiprows=1, ndmin=2)) if key in data else None
+    check("probe_tt_27_matches_live", mm is not None and all(x <= t for x, t in zip(mm, PROBE_TOL)),
+          f"tt/27 C at dvcm {dv:+.2f}: " + ("no such case or other rails" if mm is None else
+          f"gm {mm[0]*100:.2f} %, current {mm[1]*100:.2f} %, HD3 {mm[2]:.2f} dB against {PROBE_TOL}"))
+    # planted: a case 2 % off in gm is seen
+    if key in data:
+        off = data[key].copy(); off[:, 2] *= 1.02
+        mm = probe_mismatch(off, np.loadtxt(lp, skiprows=1, ndmin=2))
+        check("fault_probe_case_2pct_gm_seen", mm is not None and mm[0] > PROBE_TOL[0], f"mismatch {mm}")
+    # committed case files: written from the benches as they are now
+    for case in cases:
+        if study_case.is_case(case):
+            stale = study_case.stale_sources(case)
+            check(f"case_current_{os.path.basename(case)}", not stale,
+                  f"sources changed since it was written: {stale} (make sizing rcspread study-cases)")
+
+
+def main(sizing_tsv, devices_tsv, probe_dir, live_probe=None, live_devchar=None):
     s = read_sizing(sizing_tsv)
     i_max, hd3_max, (t0, t1) = sizing.spec_limits()
     temps = [t for t in (0, 27, 70) if t0 <= t <= t1]
@@ -109,8 +125,11 @@ def main(sizing_tsv, devices_tsv, probe_dir, live_probe, live_devchar):
           f"Wp/Wn {s['Wp']/s['Wn']:.2f}, (1.11) {r:.2f}, corners {min(ratios):.2f}..{max(ratios):.2f}")
     body = [k for k, v in dev.items() if not (v["Vt_nb"] > v["Vt_n"] and v["Vt_pb"] > v["Vt_p"])]
     check("body_effect_raises_thresholds", not body, f"no body effect at {body}")
-    # the corner labels, on the live fits
-    live = {sec: read_devchar(os.path.join(live_devchar, f"{sec}_27", "devchar.tsv")) for sec in ("tt", "sf", "fs")}
+    # the corner labels, on the live fits (the device table's own in the full study)
+    if live_devchar:
+        live = {sec: read_devchar(os.path.join(live_devchar, f"{sec}_27", "devchar.tsv")) for sec in ("tt", "sf", "fs")}
+    else:
+        live = {sec: dev[(sec, 27)] for sec in ("tt", "sf", "fs")}
     tt, sf, fs = live["tt"], live["sf"], live["fs"]
     check("sf_section_is_n_fast_p_slow", sf["Vt_n"] < tt["Vt_n"] and sf["Vt_p"] > tt["Vt_p"],
           f"sf Vtn {sf['Vt_n']} Vtp {sf['Vt_p']} vs tt {tt['Vt_n']} {tt['Vt_p']}")
@@ -121,35 +140,8 @@ def main(sizing_tsv, devices_tsv, probe_dir, live_probe, live_devchar):
         a, b = s[f"hand_vcm_opt_VL{vl}"], s[f"hand_vcm_rule_VL{vl}"]
         check(f"hand_vcm_ground_rule_VL{vl}", abs(a - b) < 0.01, f"stationary {a:.3f} V vs rule {b:.3f} V")
 
-    # the study's data against its live cases
-    for sec in ("tt", "sf", "fs"):
-        c, l = dev[(sec, 27)], live[sec]
-        bad = [k for k in ("K_n", "K_p", "K_nb", "K_pb") if abs(c[k] / l[k] - 1) > DEV_TOL_K]
-        bad += [k for k in ("Vt_n", "Vt_p", "Vt_nb", "Vt_pb") if abs(c[k] - l[k]) > DEV_TOL_VT]
-        check(f"devices_{sec}_27_match_live", not bad,
-              "; ".join(f"{k} {c[k]:.4g} table, {l[k]:.4g} live" for k in bad))
-    data = sizing.read_probe(probe_dir)
-    dv = s["dvcm"]
-    key = ("tt", 27, round(dv, 2))
-    lp = os.path.join(live_probe, f"tt_27_{dv:.2f}", "probe.tsv")
-    import numpy as np
-    mm = probe_mismatch(data[key], np.loadtxt(lp, skiprows=1, ndmin=2)) if key in data else None
-    check("probe_tt_27_matches_live", mm is not None and all(x <= t for x, t in zip(mm, PROBE_TOL)),
-          f"tt/27 C at dvcm {dv:+.2f}: " + ("no such case or other rails" if mm is None else
-          f"gm {mm[0]*100:.2f} %, current {mm[1]*100:.2f} %, HD3 {mm[2]:.2f} dB against {PROBE_TOL}"))
-    # planted: a case 2 % off in gm is seen
-    if key in data:
-        off = data[key].copy(); off[:, 2] *= 1.02
-        mm = probe_mismatch(off, np.loadtxt(lp, skiprows=1, ndmin=2))
-        check("fault_probe_case_2pct_gm_seen", mm is not None and mm[0] > PROBE_TOL[0], f"mismatch {mm}")
-    # committed case files: written from the benches as they are now
-    for case in (probe_dir, devices_tsv):
-        if os.path.abspath(case).startswith(os.path.join(ROOT, "tests", "cases") + os.sep):
-            src = read_case_sources(case)
-            stale = [f for f, h in src.items() if not os.path.exists(os.path.join(ROOT, f)) or sha256(os.path.join(ROOT, f)) != h]
-            check(f"case_current_{os.path.basename(case)}", src and not stale,
-                  f"sources changed since it was written: {stale or 'no sources header'} "
-                  "(make sizing rcspread study-cases)")
+    if live_probe and live_devchar:
+        check_case(dev, live, sizing.read_probe(probe_dir), s["dvcm"], live_probe, (probe_dir, devices_tsv))
 
     # planted fault: the brief's 250 uA with HD3 -40 dBc is not reachable; sizing must refuse it
     with tempfile.TemporaryDirectory() as tmp:
@@ -169,6 +161,6 @@ def main(sizing_tsv, devices_tsv, probe_dir, live_probe, live_devchar):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 6:
+    if len(sys.argv) not in (4, 6):
         sys.exit(__doc__)
-    sys.exit(1 if main(*sys.argv[1:6]) else 0)
+    sys.exit(1 if main(*sys.argv[1:]) else 0)
