@@ -13,7 +13,7 @@ LAY_LEAVES := $(wildcard $(LAY_SRC)/*.mag) $(LAY_SRC)/gm_half.geom
 LAY_DRAW   := tclsh $(LAY_SRC)/draw.tcl
 # planted faults: each must make its named check fail (tests/signoff)
 #   spacing    a met3 square 0.29 um from a trunk (met3.2: 0.3)         -> DRC
-#   vcmc_gnd   vcmc strap joined to the gnd strap                       -> LVS (pins)
+#   vcmc_gnd   M12's gate bar joined to its source strip (vcmc to gnd)  -> LVS (pins)
 #   vl_open    the local rail strap cut between the halves               -> LVS (nets)
 #   nmos_wide  input NMOS fingers 20 % wider in the layout only          -> LVS (property)
 #   no_ring    the outer guard ring left out                             -> ring check
@@ -41,11 +41,13 @@ $(LAY_DIR)/gm_unit/gm_unit.mag: $(LAY_LEAVES) $(LAY_SRC)/gm_unit.tcl $(LAY_LIB) 
 $(LAY_DIR)/%/gm_unit.gds: $(LAY_DIR)/%/gm_unit.mag $(LAY_SRC)/gds.tcl
 	@$(LAY_DRAW) $(LAY_SRC)/gds.tcl $(@D) -in $(@D) -cell gm_unit
 
-# planted faults: the size fault redraws the half; the others edit the tiling
-$(LAY_DIR)/fault_nmos_wide/gm_unit.mag: $(LAY_SRC)/gm_half.tcl $(LAY_SRC)/gm_unit.tcl $(LAY_LIB) $(LAY_SCH)
+# planted faults: the size and the short are drawn into the half, the others edit the tiling
+LAY_HALF_FAULTS := nmos_wide vcmc_gnd
+$(LAY_HALF_FAULTS:%=$(LAY_DIR)/fault_%/gm_unit.mag): $(LAY_DIR)/fault_%/gm_unit.mag: \
+    $(LAY_SRC)/gm_half.tcl $(LAY_SRC)/gm_unit.tcl $(LAY_LIB) $(LAY_SCH)
 	@rm -rf $(@D)
-	@$(LAY_DRAW) $(LAY_SRC)/gm_half.tcl $(@D) -fault nmos_wide
-	@$(LAY_DRAW) $(LAY_SRC)/gm_unit.tcl $(@D) -in $(@D) -fault nmos_wide
+	@$(LAY_DRAW) $(LAY_SRC)/gm_half.tcl $(@D) -fault $*
+	@$(LAY_DRAW) $(LAY_SRC)/gm_unit.tcl $(@D) -in $(@D) -fault $*
 $(LAY_DIR)/fault_%/gm_unit.mag: $(LAY_LEAVES) $(LAY_SRC)/gm_unit.tcl $(LAY_LIB)
 	@rm -rf $(@D); mkdir -p $(@D); cp $(LAY_LEAVES) $(@D)/
 	@$(LAY_DRAW) $(LAY_SRC)/gm_unit.tcl $(@D) -in $(@D) -fault $*

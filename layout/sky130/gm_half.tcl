@@ -75,7 +75,7 @@ proc row_size {dev name share} {
     return [list $k $n [schematic::units [dict get $d fw]] [schematic::units [dict get $d l]]]
 }
 
-# planted faults that change a size (the others edit the finished gm_unit)
+# planted faults drawn in the half: a size, a short (the others edit the tiling, gm_unit.tcl)
 if {$fault eq "nmos_wide"} {
     # input NMOS 20 % wider in the layout only
     foreach n {XM2 XM6} { dict set dev $n fw [expr {[dict get $dev $n fw] * 1.2}] }
@@ -114,6 +114,11 @@ dict for {reg spec} $regions {
         set below [expr {$fw < $rows::NARROW ? 176 : 26}]
         set y0 [expr {$cur + $below}]
         set info [rows::row $k $x0 $y0 $fw $l $n $g $d $s]
+        if {$fault eq "vcmc_gnd" && $name eq "XM12"} {
+            # vcmc shorted to gnd: met1 from the first source strip up to the gate bar
+            set xs [lindex [dict get $info xc] 0]
+            paint::R m1 [expr {$xs - 26}] [expr {$y0 + $fw - 40}] [expr {$x0 + $paint::SD + 30}] [expr {$y0 + $fw + 88}]
+        }
         set xmax [expr {max($xmax, [dict get $info x1])}]
         set cur [expr {[dict get $info top] + $rows::RG}]
     }

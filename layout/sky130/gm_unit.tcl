@@ -75,11 +75,6 @@ foreach x [list $xg [expr {-$xg}]] {
     paint::via2 $x [expr {$ry1 + 29}]
 }
 
-if {$fault eq "vcmc_gnd"} {
-    # vcmc shorted to gnd: a met4 bar joins the two straps beside the axis
-    set y0 [dict get $strapy gnd]; set y1 [dict get $strapy vcmc]
-    paint::R m4 -34 [expr {min($y0, $y1)}] 34 [expr {max($y0, $y1)}]
-}
 if {$fault eq "spacing"} {
     # one spacing cut: a met3 square 0.29 um beside the left gnd trunk (met3.2 asks 0.3)
     set xl [expr {[lindex [dict get $trunks gnd] 0] - 34 - 58}]

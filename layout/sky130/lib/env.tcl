@@ -11,5 +11,9 @@ proc utgmc::env {} {
         }
     }
     set fault [expr {[info exists ::env(UTGMC_FAULT)] ? $::env(UTGMC_FAULT) : ""}]
+    # the planted faults the drawing scripts know (mk/layout.mk says what each must make fail)
+    if {$fault ni {"" spacing vcmc_gnd vl_open nmos_wide no_ring}} {
+        error "unknown planted fault '$fault' (spacing vcmc_gnd vl_open nmos_wide no_ring)"
+    }
     return [list $::env(UTGMC_SCH) $::env(UTGMC_OUT) $fault]
 }
