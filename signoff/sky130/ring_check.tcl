@@ -9,7 +9,10 @@
 #   mv  native and MV nfet gates (nnmos = nfet_03v3_nvt, mvnmos, mvnnmos, mvnmosesd) in an MV
 #       p-tap ring (mvpsubdiff / mvpsubdiffcont)
 #   mvn MV pfet gates (mvpmos, mvpmosesd) in an MV n-tap ring (mvnsubdiff / mvnsubdiffcont)
-#   tclsh signoff/sky130/ring_check.tcl -cell CELL -magdir DIR -out OUT [-expect N]
+#   tclsh signoff/sky130/ring_check.tcl -cell CELL -magdir DIR -out OUT [-expect N] [-outer 1]
+# -outer 1 (a finished analog cell): the cell's own guard ring must be there too, a closed p-tap
+#   ring around every gate of every kind; it is then left out of the per-device check, so each
+#   device still needs its local ring inside it (the outer ring is the cell's, not the devices').
 # Method: a flat copy of CELL (its own Magic process, OUT/ring/CELL_flat.mag); per kind, a grid
 # compressed on the edges of that kind's gate and ring rectangles; the outside is flooded through
 # every cell that is not ring (8-connected: two ring pieces touching only at a corner are not a
@@ -20,8 +23,10 @@
 # Writes OUT/CELL.ring.tsv; prints "RING CELL: N rings (p . n . mv . mvn .), unguarded devices: K";
 # exit 1 when K > 0 or N < N_expected, 2 on bad input (also when the cell has no transistor gate).
 source [file join [file dirname [file normalize [info script]]] lib common.tcl]
-set usage "ring_check.tcl -cell CELL -magdir DIR -out OUT \[-expect N\]"
-set o [so::options $argv {cell REQUIRED magdir REQUIRED out REQUIRED expect ""} $usage]
+set usage "ring_check.tcl -cell CELL -magdir DIR -out OUT \[-expect N\] \[-outer 1\]"
+set o [so::options $argv {cell REQUIRED magdir REQUIRED out REQUIRED expect "" outer 0} $usage]
+set outer [dict get $o outer]
+if {$outer ni {0 1}} { so::die "-outer '$outer' is not 0 or 1" }
 set cell [dict get $o cell]
 set expect [dict get $o expect]
 if {$expect ne "" && ![string is integer -strict $expect]} { so::die "-expect '$expect' is not an integer" }
@@ -121,6 +126,58 @@ proc components {grid nx ny v} {
 }
 
 set report "kind\titem\tllx_um\tlly_um\turx_um\tury_um\tstatus\n"
+# The cell's outer guard ring: a p-tap component that, with only itself as wall, closes around
+# every gate of every kind. Its rectangles leave the p-ring list for the per-device check.
+set outer_found 0
+if {$outer} {
+    set allg {}
+    foreach {kind def} $kinds { lappend allg {*}[rects_of [dict get $def gates]] }
+    set prings [rects_of [dict get $kinds p ring]]
+    set xs {}; set ys {}
+    foreach r [concat $allg $prings] { lassign $r x1 y1 x2 y2; lappend xs $x1 $x2; lappend ys $y1 $y2 }
+    set xs [lsort -integer -unique $xs]; set ys [lsort -integer -unique $ys]
+    set xs [list [expr {[lindex $xs 0] - 1}] {*}$xs [expr {[lindex $xs end] + 1}]]
+    set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
+    set nx [expr {[llength $xs] - 1}]; set ny [expr {[llength $ys] - 1}]
+    set xi [dict create]; set yi [dict create]
+    set i 0; foreach x $xs { dict set xi $x $i; incr i }
+    set i 0; foreach y $ys { dict set yi $y $i; incr i }
+    set grid [lrepeat [expr {$nx * $ny}] 0]
+    foreach {val list} [list 2 $allg 1 $prings] {
+        foreach r $list {
+            lassign $r x1 y1 x2 y2
+            for {set a [dict get $xi $x1]} {$a < [dict get $xi $x2]} {incr a} {
+                for {set b [dict get $yi $y1]} {$b < [dict get $yi $y2]} {incr b} { lset grid [expr {$a * $ny + $b}] $val }
+            }
+        }
+    }
+    set frame {}
+    for {set a 0} {$a < $nx} {incr a} { lappend frame [expr {$a * $ny}] [expr {$a * $ny + $ny - 1}] }
+    for {set b 0} {$b < $ny} {incr b} { lappend frame $b [expr {($nx - 1) * $ny + $b}] }
+    set gcells {}
+    for {set k 0} {$k < $nx * $ny} {incr k} { if {[lindex $grid $k] == 2} { lappend gcells $k } }
+    foreach rc [components $grid $nx $ny 1] {
+        set mine [lrepeat [expr {$nx * $ny}] 0]
+        foreach c $rc { lset mine $c 1 }
+        set reach [flood $mine $nx $ny {1} $frame 0 [expr {$nx - 1}] 0 [expr {$ny - 1}]]
+        set closes 1
+        foreach c $gcells { if {[lindex $reach $c]} { set closes 0; break } }
+        if {!$closes} continue
+        # this component is the outer ring: drop its rectangles from the p rings
+        set keep {}
+        foreach r $prings {
+            lassign $r x1 y1
+            if {[lindex $mine [expr {[dict get $xi $x1] * $ny + [dict get $yi $y1]}]]} continue
+            lappend keep $r
+        }
+        dict set rects psubdiff $keep
+        dict set rects psubdiffcont {}
+        set outer_found 1
+        set c0 [lindex $rc 0]
+        append report "p\touter_ring\t-\t-\t-\t-\tcloses around every gate\n"
+        break
+    }
+}
 set total_rings 0; set total_gates 0; set unguarded 0
 set per [dict create]
 foreach {kind def} $kinds {
@@ -207,9 +264,11 @@ set summary {}
 dict for {k v} $per { lappend summary "$k [dict get $v rings]" }
 set sumtsv "kind\tgate_regions\tunguarded\trings\n"
 dict for {k v} $per { append sumtsv "$k\t[dict get $v gates]\t[dict get $v unguarded]\t[dict get $v rings]\n" }
-set fail [expr {$unguarded > 0 || ($expect ne "" && $total_rings < $expect)}]
+if {$outer_found} { incr total_rings }
+set fail [expr {$unguarded > 0 || ($expect ne "" && $total_rings < $expect) || ($outer && !$outer_found)}]
 so::writefile [file join $out $cell.ring.tsv] \
-    "verdict\t[expr {$fail ? {FAIL} : {PASS}}]\nrings\t$total_rings\nexpected\t[expr {$expect eq {} ? {-} : $expect}]\nunguarded\t$unguarded\n$sumtsv$report"
+    "verdict\t[expr {$fail ? {FAIL} : {PASS}}]\nrings\t$total_rings\nouter_ring\t[expr {$outer ? $outer_found : {-}}]\nexpected\t[expr {$expect eq {} ? {-} : $expect}]\nunguarded\t$unguarded\n$sumtsv$report"
 set exp [expr {$expect eq "" ? "" : ", expected at least $expect rings"}]
+if {$outer} { append exp [expr {$outer_found ? ", outer guard ring closed" : ", NO OUTER GUARD RING"}] }
 puts "RING $cell: $total_rings rings ([join $summary { }]), unguarded devices: $unguarded (of $total_gates gate regions)$exp \[[so::elapsed] s\]"
 exit $fail

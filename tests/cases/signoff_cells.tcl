@@ -12,6 +12,8 @@
 #     ring_n_none   the same without the ring
 #     ring_n_gap    the ring with a 0.6 um piece of its top segment missing
 #     ring_n_short  ring_n with its drain strip joined to the source bar in met1 (a d-s short)
+#     ring_n_double ring_n inside a second p-tap ring: a local ring and the cell's outer ring
+#     ring_n_outer  the nfet with the outer ring only (no local ring)
 #     ring_p        pfet_01v8_lvt in an n-well with a closed n-tap ring, ports d g s b
 #     ring_v        nfet_03v3_nvt (native) in a closed MV p-tap ring
 #     ring_v_lv     the native nfet in a closed 1.8 V p-tap ring: the wrong kind of ring
@@ -91,6 +93,8 @@ proc nfet_cell {cell ringtype} {
         gap    { ring -0.6 -1.1 2.47 2.2 psubdiff psubdiffcont; box 0.6um 2.1um 1.2um 2.7um; erase }
         none   {}
         short  { ring -0.6 -1.1 2.47 2.2 psubdiff psubdiffcont; rect 0.82 -0.73 1.05 0.13 metal1 }
+        double { ring -0.6 -1.1 2.47 2.2 psubdiff psubdiffcont; ring -1.6 -2.1 3.47 3.2 psubdiff psubdiffcont }
+        outer  { ring -1.6 -2.1 3.47 3.2 psubdiff psubdiffcont }
     }
     if {$ringtype ne "none"} { pin b -0.89 -1.39 2.76 -1.22 locali 4 }
     save $cell
@@ -98,6 +102,8 @@ proc nfet_cell {cell ringtype} {
 nfet_cell ring_n closed
 nfet_cell ring_n_none none
 nfet_cell ring_n_gap gap
+nfet_cell ring_n_double double
+nfet_cell ring_n_outer outer
 nfet_cell ring_n_short short
 
 # pfet w 1 l 0.5 nf 2 in its own n-well (0-2.23 x 0-1.81): strips x 0.21-0.44, 1.00-1.23, 1.79-2.02,

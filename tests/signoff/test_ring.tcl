@@ -31,6 +31,23 @@ result ring_expect_met_passes [expr {$rc == 0}] "exit $rc: $out"
 lassign [ring ring_n -expect 2] rc out
 result ring_expect_above_count_fails [expr {$rc == 1 && [rt ring_n unguarded] == 0 && [rt ring_n expected] == 2}] "exit $rc: $out"
 
+# -outer 1 (a finished cell): the cell's outer p-tap ring around everything plus a local ring
+lassign [ring ring_n_double -outer 1] rc out
+result ring_outer_and_local_passes [expr {$rc == 0 && [rt ring_n_double rings] == 2 && [rt ring_n_double outer_ring] == 1
+    && [regexp {outer guard ring closed} $out]}] "exit $rc: $out"
+# the pfet in its closed n-tap ring, no p-tap ring around the cell: the outer ring is missing
+lassign [ring ring_p -outer 1] rc out
+result ring_outer_missing_fails [expr {$rc == 1 && [rt ring_p outer_ring] == 0 && [rt ring_p unguarded] == 0
+    && [regexp {NO OUTER GUARD RING} $out]}] "exit $rc: $out"
+# one ring only: it is the cell's ring, and the device inside has no local ring of its own
+lassign [ring ring_n -outer 1] rc out
+result ring_single_ring_is_not_local_fails [expr {$rc == 1 && [rt ring_n outer_ring] == 1 && [rt ring_n unguarded] == 2}] "exit $rc: $out"
+# the outer ring alone does not guard the device: its local ring is missing
+lassign [ring ring_n_outer -outer 1] rc out
+result ring_local_missing_inside_outer_fails [expr {$rc == 1 && [rt ring_n_outer outer_ring] == 1 && [rt ring_n_outer unguarded] == 2}] "exit $rc: $out"
+lassign [ring ring_n -outer yes] rc out
+result ring_bad_outer_loud [expr {$rc == 2 && [regexp {not 0 or 1} $out]}] "exit $rc: $out"
+
 # bad input
 lassign [ring nocell] rc out
 result ring_missing_cell_loud [expr {$rc == 2 && [regexp {cell 'nocell' not found} $out]}] "exit $rc: $out"
