@@ -19,3 +19,47 @@ TEST_GROUPS += signoff_gates
 test-signoff_gates: $(SIGNOFF_TCL) $(SIGNOFF_CASES)
 	$(call run_test,signoff_gates,tclsh tests/signoff/make_cells.tcl $(SIGNOFF_TCELL) || exit 1; rc=0; \
 	  for t in test_drc test_lvs test_extract_pex test_ring; do tclsh tests/signoff/$$t.tcl $(SIGNOFF_TCELL) || rc=1; done; exit $$rc)
+
+# gm_unit sign-off (issue 14): build/signoff/sky130/gm_unit/
+#   make drc      drc(full) of gm_half, every guard-ring cell and gm_unit: 0 error boxes each
+#   make lvs      extraction and netgen LVS against cells/sky130/gm_unit.spice, device classes counted
+#   make ring     guard rings: the outer p-tap ring and a local ring around every device
+#   make pex      flat R+C extraction (gm_unit_pex.spice) and C only (gm_unit_pexc.spice)
+#   make signoff  all four; each fails make on a miss
+SO_GM   := $(BUILD)/signoff/sky130/gm_unit
+LAY_GM  := $(LAY_DIR)/gm_unit
+SO_SCH  := cells/sky130/gm_unit.spice
+SO_RUN  := tclsh signoff/sky130
+.PHONY: drc lvs ring pex signoff
+drc: $(SO_GM)/drc.done
+lvs: $(SO_GM)/gm_unit.lvs.tsv
+ring: $(SO_GM)/gm_unit.ring.tsv
+pex: $(SO_GM)/gm_unit_pex.spice $(SO_GM)/gm_unit_pexc.spice
+signoff: drc lvs ring pex
+
+$(SO_GM)/drc.done: $(LAY_GM)/gm_unit.mag $(SIGNOFF_TCL)
+	@rm -f $@; rc=0; for c in gm_half $$(cd $(LAY_GM) && ls guard_ring_*.mag | sed 's/\.mag$$//') gm_unit; do \
+	  $(SO_RUN)/drc.tcl -cell $$c -magdir $(LAY_GM) -out $(SO_GM)/drc || rc=1; done; \
+	  test $$rc = 0 && touch $@
+$(SO_GM)/gm_unit_lvs.spice: $(LAY_GM)/gm_unit.mag $(SIGNOFF_TCL)
+	@$(SO_RUN)/extract.tcl -cell gm_unit -magdir $(LAY_GM) -out $(SO_GM)
+$(SO_GM)/gm_unit.lvs.tsv: $(SO_GM)/gm_unit_lvs.spice $(SO_SCH)
+	@$(SO_RUN)/lvs.tcl -cell gm_unit -layout $< -schematic $(SO_SCH) -out $(SO_GM) || { rm -f $@; exit 1; }
+$(SO_GM)/gm_unit.ring.tsv: $(LAY_GM)/gm_unit.mag $(SIGNOFF_TCL)
+	@$(SO_RUN)/ring_check.tcl -cell gm_unit -magdir $(LAY_GM) -out $(SO_GM) -outer 1 || { rm -f $@; exit 1; }
+$(SO_GM)/gm_unit_flat.mag: $(LAY_GM)/gm_unit.mag $(SIGNOFF_TCL)
+	@$(SO_RUN)/flatten.tcl -cell gm_unit -magdir $(LAY_GM) -out $(SO_GM)
+# the two extractions of one flat copy run one after the other (pex.tcl refuses a stale copy)
+$(SO_GM)/gm_unit_pex.spice: $(SO_GM)/gm_unit_flat.mag $(SO_SCH)
+	@$(SO_RUN)/pex.tcl -cell gm_unit -magdir $(LAY_GM) -out $(SO_GM) -schematic $(SO_SCH)
+$(SO_GM)/gm_unit_pexc.spice: $(SO_GM)/gm_unit_pex.spice
+	@$(SO_RUN)/pex.tcl -cell gm_unit -magdir $(LAY_GM) -out $(SO_GM) -schematic $(SO_SCH) -conly
+
+# CI: the unit's sign-off run afresh by the test (a failing step is a FAIL line), and the planted
+# layout faults, each failing its named check
+TEST_GROUPS += signoff_gm_unit layout_faults
+.PHONY: test-signoff_gm_unit test-layout_faults
+test-signoff_gm_unit: $(LAY_GM)/gm_unit.mag $(SIGNOFF_TCL) tests/signoff/test_gm_unit.tcl
+	$(call run_test,signoff_gm_unit,tclsh tests/signoff/test_gm_unit.tcl $(LAY_GM) $(BUILD)/tests/signoff_gm_unit)
+test-layout_faults: $(LAY_FAULTS:%=$(LAY_DIR)/fault_%/gm_unit.mag) $(SIGNOFF_TCL) tests/signoff/test_gm_unit_faults.tcl
+	$(call run_test,layout_faults,tclsh tests/signoff/test_gm_unit_faults.tcl $(LAY_DIR) $(BUILD)/tests/layout_faults)

@@ -28,6 +28,8 @@ file mkdir $outdir
 set outdir [file normalize $outdir]
 set wrap [file join $outdir [file rootname [file tail $script]].run.tcl]
 set f [open $wrap w]
+# no file locks: parallel steps read the same leaf cells (a locked cell opens read-only)
+puts $f "locking disable"
 puts $f "if {\[catch {source [list $script]} e\]} { puts stderr \"ERROR: \$e\\n\$::errorInfo\"; exit 1 }"
 puts $f "quit -noprompt"
 close $f

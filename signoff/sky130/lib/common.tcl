@@ -94,7 +94,10 @@ proc so::magic {out name body} {
     so::tool magic
     set script [file join $out $name.magic.tcl]
     set log [file join $out $name.log]
+    # locking disabled: parallel steps read the same .mag files, and a cell that another Magic
+    # holds locked opens read-only and then does not become the edit cell
     so::writefile $script "# written by signoff/sky130 ([file tail [info script]]): one step, one Magic process
+locking disable
 if {\[catch {
 $body
 } so_err\]} {
