@@ -7,14 +7,16 @@
 #   report     report rows (no limit)
 # Exit 1 on any FAIL row, a missing bench result or figure, a bad corner name or a malformed row.
 #
-# usage: check_spec.tcl -dir DIR ?-corners all|ci|"c1 c2 .."? ?-md FILE? ?-status FILE?
+# usage: check_spec.tcl -dir DIR ?-corners all|ci|"c1 c2 .."? ?-md FILE? ?-status FILE? ?-figs FILE?
 #                       ?-spec spec/sky130.tsv? ?-conditions spec/conditions.tsv?
+# -status: "id status worst-margin corner" a row; -figs: "id how limit corner value margin" a row and
+# corner (value MISSING, margin - where none), for tcl/check_pex.tcl's side-by-side table.
 #        check_spec.tcl -list all|ci|typ ?-conditions FILE?      (print the corner names, for make)
 # DIR holds one folder per corner (DIR/<corner>/<bench>.tsv, "name value" lines, from corner.tcl).
 source [file join [file dirname [info script]] lib spice.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-set opt [dict create -dir "" -corners all -md "" -status "" -list "" \
+set opt [dict create -dir "" -corners all -md "" -status "" -figs "" -list "" \
              -spec [file join $root spec sky130.tsv] -conditions [file join $root spec conditions.tsv]]
 set args $argv
 while {[llength $args]} {
@@ -196,28 +198,29 @@ proc fmt {v} {
 }
 set table {}
 set nfail 0; set npass 0
-set status_lines {}
+set status_lines {}; set fig_lines {}
 foreach r $rows {
     lassign $r id par unit sense brief limit m
     set how [dict get $m how]
     set note [expr {[dict exists $m note] ? [dict get $m note] : ""}]
     set vals {}; set worst ""; set wc ""; set missing {}
+    set limtxt [expr {$limit eq "vsup" ? "VDD-[format %.2f $dropout]" : $limit}]
     foreach c $corners {
         if {![dict exists $m fig]} { lappend vals "-"; continue }
         set fig [dict get $m fig]
-        if {![dict exists $meas $c $fig]} { lappend vals "MISSING"; lappend missing $c; continue }
+        if {![dict exists $meas $c $fig]} { lappend vals "MISSING"; lappend missing $c; lappend fig_lines "$id\t$how\t$limtxt\t$c\tMISSING\t-"; continue }
         set v [dict get $meas $c $fig]
         if {[dict exists $m xf]} {
             switch -- [dict get $m xf] {
                 abs { set v [expr {abs($v)}] }
                 spread {
-                    if {$gtyp eq ""} { lappend vals "MISSING"; lappend missing $c; continue }
+                    if {$gtyp eq ""} { lappend vals "MISSING"; lappend missing $c; lappend fig_lines "$id\t$how\t$limtxt\t$c\tMISSING\t-"; continue }
                     set v [expr {($v/$gtyp - 1)*100}]
                 }
             }
         }
         lappend vals [fmt $v]
-        if {$how ne "check"} { continue }
+        if {$how ne "check"} { lappend fig_lines "$id\t$how\t$limtxt\t$c\t$v\t-"; continue }
         lassign [spice::parse_corner $c] - - vsup
         switch -- $sense {
             min { set mg [expr {$v - $limit}] }
@@ -226,6 +229,7 @@ foreach r $rows {
             range { regexp {^(-?[0-9.]+)\.\.(-?[0-9.]+)$} $limit -> lo hi
                     set mg [expr {min($v - $lo, $hi - $v)}] }
         }
+        lappend fig_lines "$id\t$how\t$limtxt\t$c\t$v\t$mg"
         if {$worst eq "" || $mg < $worst} { set worst $mg; set wc $c }
     }
     switch -- $how {
@@ -238,7 +242,6 @@ foreach r $rows {
         }
     }
     set wtxt [expr {$worst eq "" ? "-" : "[fmt $worst] ($wc)"}]
-    set limtxt [expr {$limit eq "vsup" ? "VDD-[format %.2f $dropout]" : $limit}]
     lappend table [list $id $par $unit $brief $limtxt $vals $wtxt $st $note]
     lappend status_lines "$id\t$st\t[expr {$worst eq {} ? {-} : $worst}]\t$wc"
 }
@@ -288,6 +291,9 @@ if {[dict get $opt -md] ne ""} {
 }
 if {[dict get $opt -status] ne ""} {
     set f [open [dict get $opt -status] w]; puts $f [join $status_lines \n]; close $f
+}
+if {[dict get $opt -figs] ne ""} {
+    set f [open [dict get $opt -figs] w]; puts $f [join $fig_lines \n]; close $f
 }
 foreach e $errors { puts stderr "ERROR: $e" }
 if {$nfail || [llength $errors]} { exit 1 }

@@ -82,7 +82,10 @@ if {$stage in {rest all}} {
     }
     set fr [format %.5f $fr]
     set s [dict create VRAIL $vrail]
-    bench gm_iunit   $s {i_unit i_unit_vl i_unit_vdd i_replica i_aux i_out0 vcmg vcmc}
+    # the input-pair split is read from XM2/XM3 by name: not in an extracted cell (report figures)
+    set f [open [dict get $opt -gmcell]]; set cell [read $f]; close $f
+    set px [expr {[regexp -nocase -line {^XM2 .*nfet_03v3_nvt} $cell] && [regexp -nocase -line {^XM3 .*pfet_01v8_lvt} $cell] ? "" : "* "}]
+    bench gm_iunit   [dict merge $s [dict create PX $px]] {i_unit i_unit_vl i_unit_vdd i_replica i_aux i_out0 vcmg vcmc}
     bench gm_hd3     [dict merge $s [dict create IV [file join $outdir iout_vid.dat] \
                           TSTEP [expr {$short ? "2n" : "0.5n"}] NPER [expr {$short ? 2 : 4}]]] {hd3 hd2 gm_dc0}
     bench gm_ac      [dict merge $s [dict create PPD [expr {$short ? 10 : 40}]]] {gm_lf gm_f3db gm_peak f3db_in_sweep}

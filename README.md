@@ -55,6 +55,7 @@ case in `tests/cases/` (rewritten by `make study-cases`) and held against a live
 | `make sim CORNER=tt_27_1v80` | transconductor benches (gm_unit + cm_replica) at one corner (section_temp_supply) | - |
 | `make corners` / `make check-corners` | all 45 corners in parallel, then the spec check: `build/sky130/spec_report.md` | `sim_ci`: the CI corners; `sim_fault`: two planted cells there |
 | `make sim-ci` / `make corners-outside` | the CI corners (short form); -40 and 85 C, reported only | `sim_ci` / - |
+| `make pex-sim-ci` / `make pex-sim` | the extracted gm_unit (`PEX_NETLIST`, default `build/signoff/sky130/gm_unit/gm_unit_pex.spice`) in the unit benches at its own lock rail, held against the spec beside the schematic (margin lost per row and corner): CI corners short form, `build/sky130_pex_short/pex_report.md` / all corners, `build/sky130_pex/pex_report.md`; `make pex-standin` writes a stand-in netlist (not an extraction) to develop against | `pex_sim` (fails until the extraction exists) / -; `pex_checker`: the checker's gate edges |
 | `make ibias` | current reference ibias_ref: DC, start-up, PSRR at all corners: `build/analysis/ibias.md` | `ibias`: the CI corners and the planted cell |
 | `make vcm-gen` | device-level CM ground (vcm_gen) against the ideal bench finder at every corner | `vcm_gen`: the CI corners and the planted cell |
 | `make tune` / `make tune-short` | tuning loop (tune_loop + rail_pass on ibias_ref, a served rail): lock, power-up, loop gain, PSRR at all corners and gm*R at the R/C sections: `build/sky130_tune/tune_report.txt` | `tune`: tune-short and four planted cells |
