@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797468322
+timestamp 1797469712
 << checkpaint >>
 rect -630 -630 1549 1182
 << mvpsubdiff >>

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797468322
+timestamp 1797469712
 << checkpaint >>
 rect -650 -650 1369 1730
 << nwell >>

@@ -50,10 +50,11 @@ proc paint::kind {k} {
 # A row of nf gates of width W and length L with the diffusion's lower-left corner at (x0, y0).
 # Strips 0..nf lie between and beside the gates; strip i is a source when i is even (both ends are
 # sources for even nf). Each strip gets licon, li, mcon and a met1 strip of the via width, so that
-# via1 can land anywhere along it. The gates are joined above the diffusion by a poly bar with a
+# via1 can land anywhere along it; with pad > 0 the met1 is only a pad of that height at the via
+# end of each strip (lib/rows.tcl: drain vias at the top, source vias at the bottom). The gates are joined above the diffusion by a poly bar with a
 # polycont row and a met1 bar. Returns a dict: strip x centres (xc), diffusion box (d), gate met1
 # bar (gbar), row width.
-proc paint::mos {k x0 y0 W L nf {gates 1}} {
+proc paint::mos {k x0 y0 W L nf {gates 1} {pad 0}} {
     variable CW; variable CG; variable SD; variable CY; variable LI; variable M1W
     variable PB0; variable PC0; variable PC1; variable PB1; variable GM0; variable GM1
     lassign [kind $k] gt dt ct
@@ -68,8 +69,17 @@ proc paint::mos {k x0 y0 W L nf {gates 1}} {
         set a [expr {$cx - $CW / 2}]; set b [expr {$cx + $CW / 2}]
         R $ct $a [expr {$y0 + $CY}] $b [expr {$y1 - $CY}]
         R li $a [expr {$y0 + $CY - $LI}] $b [expr {$y1 - $CY + $LI}]
-        R mcon $a [expr {$y0 + $CY}] $b [expr {$y1 - $CY}]
-        R m1 [expr {$cx - $M1W / 2}] $y0 [expr {$cx + $M1W / 2}] $y1
+        if {$pad > 0} {
+            # met1 only as a pad at the strip's via end (drains, odd strips: top; sources: bottom);
+            # li carries the strip. A full-length met1 strip beside the next one is what couples
+            # drain to source (the fast internal nodes to each other) in wide fingers.
+            if {$i % 2} { set p0 [expr {$y1 - $pad}]; set p1 $y1 } else { set p0 $y0; set p1 [expr {$y0 + $pad}] }
+            R mcon $a [expr {$p0 + $CY}] $b [expr {$p1 - $CY}]
+            R m1 [expr {$cx - $M1W / 2}] $p0 [expr {$cx + $M1W / 2}] $p1
+        } else {
+            R mcon $a [expr {$y0 + $CY}] $b [expr {$y1 - $CY}]
+            R m1 [expr {$cx - $M1W / 2}] $y0 [expr {$cx + $M1W / 2}] $y1
+        }
     }
     for {set g 0} {$g < $nf} {incr g} {
         set gx [expr {$x0 + $SD + $g * $pitch}]

@@ -13,6 +13,7 @@ namespace eval rows {
     variable GX 120      ;# diffusion/poly/metal of a row to its region's ring, x and y
     variable RG 100      ;# poly bar of a row to the next row's poly endcap
     variable NARROW 144  ;# below this width the two buses do not fit over the strips
+    variable PAD 80      ;# met1 pad at a strip's via end (0.4 um: the via and its overlaps)
     variable TRW 68      ;# trunk width (via2 0.28 + met3 overlap 0.065 on both sides)
     variable TRP 136     ;# trunk pitch (met3 spacing 0.3)
     variable buses {}    ;# {net y0 y1 xright} met2 buses waiting to reach their trunk
@@ -22,8 +23,8 @@ namespace eval rows {
 # A device row with its lower-left diffusion corner at (x0, y0); returns the paint::mos dict plus
 # the y span it occupies (below: lowest feature, top: highest).
 proc rows::row {k x0 y0 W L nf g d s} {
-    variable NARROW; variable buses
-    set r [paint::mos $k $x0 $y0 $W $L $nf]
+    variable NARROW; variable buses; variable PAD
+    set r [paint::mos $k $x0 $y0 $W $L $nf 1 [expr {$W >= $NARROW ? $PAD : 0}]]
     set xc [dict get $r xc]; set y1 [expr {$y0 + $W}]
     if {$W >= $NARROW} {
         # drain vias at the top of the odd strips, source vias at the bottom of the even ones
