@@ -23,7 +23,7 @@ export OMP_NUM_THREADS := 1
 .PHONY: all check spec-check venv analysis devchar probe sizing filter rcspread report test clean help
 .DELETE_ON_ERROR:
 
-all: report datasheet study-cases-check
+all: report datasheet study-cases-check layout-png
 
 help:
 	@sed -n 's/^##  *//p' Makefile

@@ -61,3 +61,9 @@ test-pex_sim: $$(call sim_targets,$(PEX_SHORT),$$(SIM_CI)) $$(call sim_targets,$
 	$(call run_test,pex_sim,tclsh tests/pex/test_pex_ci.tcl $(SIM_SHORT) $(PEX_SHORT) "$(SIM_CI)" $(PEX_NETLIST))
 test-pex_checker: $$(SIM_SPEC) $(PEX_TCL) tests/pex/test_pex_checker.tcl tests/cases/pex_figs_good.tsv tests/cases/pex_gate_edges.tsv
 	$(call run_test,pex_checker,tclsh tests/pex/test_pex_checker.tcl)
+
+# main-job report part: both views at every corner side by side (failing rows are shown; the file
+# must exist)
+$(PEX_DIR)/pex_report.md: $$(call sim_targets,$(PEX_DIR),$$(SIM_CORNERS)) $$(call sim_targets,$$(SIM_DIR),$$(SIM_CORNERS)) $(PEX_TCL)
+	@$(PEX_CHECK) -sch $(SIM_DIR) -pex $(PEX_DIR) -corners all -md $@ > /dev/null || true
+	@test -s $@ || { echo "ERROR: $@ not written"; exit 1; }

@@ -63,3 +63,14 @@ test-signoff_gm_unit: $(LAY_GM)/gm_unit.mag $(SIGNOFF_TCL) tests/signoff/test_gm
 	$(call run_test,signoff_gm_unit,tclsh tests/signoff/test_gm_unit.tcl $(LAY_GM) $(BUILD)/tests/signoff_gm_unit)
 test-layout_faults: $(LAY_FAULTS:%=$(LAY_DIR)/fault_%/gm_unit.mag) $(SIGNOFF_TCL) tests/signoff/test_gm_unit_faults.tcl
 	$(call run_test,layout_faults,tclsh tests/signoff/test_gm_unit_faults.tcl $(LAY_DIR) $(BUILD)/tests/layout_faults)
+
+# main-job report part: the sign-off table and the area with what it implies for the area row
+# the area from the GDS (every layer, implants included), read by KLayout
+$(LAY_GM)/gm_unit.gds.bbox: $(LAY_GM)/gm_unit.gds $(LAY_SRC)/bbox.py
+	@command -v klayout >/dev/null || { echo "ERROR: klayout not found (needed for the GDS bounding box)"; exit 1; }
+	@klayout -zz -r $(LAY_SRC)/bbox.py -rd gds=$< -rd cell=gm_unit -rd out=$@
+$(SO_GM)/signoff.md: $(SO_GM)/drc.done $(SO_GM)/gm_unit.lvs.tsv $(SO_GM)/gm_unit.ring.tsv $(SO_GM)/gm_unit_pexc.spice \
+                     $(LAY_GM)/gm_unit.gds.bbox signoff/sky130/summary.tcl spec/sky130.tsv $(wildcard cells/sky130/*.spice)
+	@$(SO_RUN)/summary.tcl -cell gm_unit -so $(SO_GM) -bbox $(LAY_GM)/gm_unit.gds.bbox -block lpf3_elliptic \
+	  -cells cells/sky130 -spec spec/sky130.tsv -md $@
+REPORT_PARTS += $(SO_GM)/signoff.md $(PEX_DIR)/pex_report.md
