@@ -38,7 +38,7 @@ dict for {net t} $trunks {
 foreach p [lsort -integer -index 3 $plan] {
     lassign $p net xl xr lo hi
     set y $lo
-    foreach u [lsort -integer $used] { if {abs($y - $u) < 150} { set y [expr {$u + 150}] } }
+    foreach u [lsort -integer $used] { if {abs($y - $u) < 400} { set y [expr {$u + 400}] } }
     if {$y > $hi} { error "no height left for the $net strap between $lo and $hi" }
     lappend used $y
     if {$fault eq "vl_open" && $net eq "vl"} {
