@@ -48,4 +48,17 @@ lassign [step pex -cell gm_unit -magdir $lay -out $out -schematic $sch] rc o
 set hdr [lsearch -inline -regexp [split [readf $out/gm_unit_pex.spice] \n] {^\.subckt gm_unit }]
 result pex_gm_unit [expr {$rc == 0 && $hdr eq ".subckt gm_unit inp inn outp outn vcmc vbs vl vdd gnd"
     && [regexp {(\d+) R, (\d+) C} $o -> nr nc] && $nr > 0 && $nc > 0}] "exit $rc: $o"
+# the committed leaf cells equal what their script draws; a one-unit edit of a committed copy fails
+set drawn build/layout/sky130/draw
+set copy $out/leaf_copy
+file mkdir $copy
+foreach f [glob layout/sky130/*.mag layout/sky130/gm_half.geom] { file copy -force $f $copy }
+lassign [run tclsh layout/sky130/leaf_check.tcl $copy $drawn] rc o
+result leaf_cells_equal_their_drawing [expr {$rc == 0}] "exit $rc: $o"
+set t [readf $copy/gm_half.mag]
+regexp -line -indices {^rect (-?\d+) } $t m
+set t [string replace $t [lindex $m 0] [lindex $m 1] "[string range $t [lindex $m 0] [lindex $m 1]]1"]
+writef $copy/gm_half.mag $t
+lassign [run tclsh layout/sky130/leaf_check.tcl $copy $drawn] rc o
+result leaf_cell_edited_fails [expr {$rc == 1 && [regexp {gm_half.mag differs} $o]}] "exit $rc: $o"
 exit [expr {$fails > 0}]
