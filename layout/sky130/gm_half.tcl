@@ -115,9 +115,10 @@ dict for {reg spec} $regions {
         set y0 [expr {$cur + $below}]
         set info [rows::row $k $x0 $y0 $fw $l $n $g $d $s]
         if {$fault eq "vcmc_gnd" && $name eq "XM12"} {
-            # vcmc shorted to gnd: met1 from the first source strip up to the gate bar
+            # vcmc shorted to gnd: met1 along the first source strip (from its pad at the bottom)
+            # up to the gate bar
             set xs [lindex [dict get $info xc] 0]
-            paint::R m1 [expr {$xs - 26}] [expr {$y0 + $fw - 40}] [expr {$x0 + $paint::SD + 30}] [expr {$y0 + $fw + 88}]
+            paint::R m1 [expr {$xs - 26}] $y0 [expr {$x0 + $paint::SD + 30}] [expr {$y0 + $fw + 88}]
         }
         set xmax [expr {max($xmax, [dict get $info x1])}]
         set cur [expr {[dict get $info top] + $rows::RG}]
