@@ -12,7 +12,7 @@ namespace import netedit::body netedit::plant
 set outdir [lindex $argv 0]
 if {$outdir eq ""} { puts stderr "usage: study_half_nmos_cells.tcl OUTDIR"; exit 2 }
 set lpf [body lpf3_elliptic]; set int [body integrator]
-set half [plant [netedit::rename [body gm_unit] gm_unit gm_unit_half_nmos] {nfet_03v3_nvt w=16 l=0.6 nf=16} {nfet_03v3_nvt w=8 l=0.6 nf=8} 2]
+set half [plant [netedit::rename [body gm_unit] gm_unit gm_unit_half_nmos] {nfet_03v3_nvt w=1 l=0.6 m=16 mult=16} {nfet_03v3_nvt w=1 l=0.6 m=8 mult=8} 2]
 set places {}
 foreach i {1 L 3} {
     foreach u {A B AB} {

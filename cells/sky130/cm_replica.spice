@@ -36,9 +36,9 @@
 * dominant pole; vs is the faster node. Cc (MIM 10x10 um, about 0.2 pF) keeps the loop damped
 * even when the replica serves a single cell.
 .subckt cm_replica vcmg vcmc vbs vl vdd ibias gnd
-* replica: one half and one output of gm_unit
+* replica: one half and one output of gm_unit (the native N2 per gate, as gm_unit's M2)
 XN1  r1 r1 vl vl sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
-XN2  r1 vcmg r2 gnd sky130_fd_pr__nfet_03v3_nvt w=16 l=0.6 nf=16
+XN2  r1 vcmg r2 gnd sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=16 mult=16
 XN3  r2 vcmg r1 r1 sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
 XN4  r2 r2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=8
 XN8o vs r2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=19.25 l=0.35 nf=22

@@ -26,13 +26,13 @@
 * (about 1/gm of the pair) carries only the mismatch of the tuning loop's two test-current copies
 * and the gate leakage of the cells. Cc1, Cc2 (MIM) are the amplifiers' dominant poles.
 .subckt vcm_gen vdd vss vl vg vcm ibh ibl iamp
-* finder branch A (inputs at vhi) and B (inputs at vlo), 1/8 of a gm_unit half
+* finder branch A (inputs at vhi) and B (inputs at vlo), 1/8 of a gm_unit half (native per gate, as M2)
 XA1 a1 a1 vl vl sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 nf=2
-XA2 a1 ibh a2 vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.6 nf=2
+XA2 a1 ibh a2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=2 mult=2
 XA3 a2 ibh a1 a1 sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 nf=2
 XA4 a2 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 nf=1
 XB1 b1 b1 vl vl sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 nf=2
-XB2 b1 ibl b2 vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.6 nf=2
+XB2 b1 ibl b2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=2 mult=2
 XB3 b2 ibl b1 b1 sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 nf=2
 XB4 b2 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 nf=1
 * the finder's own pass device, sized to the finder's share of the replica rail's current at tt

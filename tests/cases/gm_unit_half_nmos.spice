@@ -19,9 +19,12 @@
 * signal leaves through the NMOS mirrors only, the PMOS side of the output is a DC current source.
 *
 * Sizes (L = 0.35 um, lvt, except the input NMOS):
-*   input NMOS M2/M6: sky130_fd_pr__nfet_03v3_nvt (native), W 16 um as 16 fingers of 1 um,
-*     L 0.6 um; both are model bins of the kit (the native is binned: L 0.5/0.6/0.8 only). Body on
-*     gnd: a native device sits in the bare p-substrate, there is no well to tie to its source.
+*   input NMOS M2/M6: sky130_fd_pr__nfet_03v3_nvt (native), 16 gates of 1 um (w=1 m=16 mult=16),
+*     L 0.6 um; both are model bins of the kit (the native is binned: L 0.5/0.6/0.8 only). Written
+*     per gate so that schematic and extraction describe the same 16 gates: the native's threshold
+*     term uses the instance w (as w=16 nf=16 it sat 5.4 mV low, 11.6 % more current at M2's tt
+*     bias), and mult gives its mismatch draw the area of 16 gates (m alone repeats one 1 um draw).
+*     Body on gnd: a native device sits in the bare p-substrate, there is no well to tie to its source.
 *   input PMOS M3/M7 and PMOS diodes M1/M5: 134.4 um as 16 fingers of 8.4 um.
 *   NMOS diodes M4/M8: 7 um as 8 fingers of 0.875 um; NMOS output mirrors M8o/M4o 2.75x (19.25 um,
 *     22 fingers of the same width); CM devices M11/M12 3.5 um (2 fingers, 2x N10 of the replica).
@@ -87,12 +90,12 @@
 .subckt gm_unit inp inn outp outn vcmc vbs vl vdd gnd
 * left half (current I1)
 XM1 v1 v1 vl vl sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
-XM2 v1 inp v2 gnd sky130_fd_pr__nfet_03v3_nvt w=8 l=0.6 nf=8
+XM2 v1 inp v2 gnd sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=8 mult=8
 XM3 v2 inn v1 v1 sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
 XM4 v2 v2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=8
 * right half (current I2), mirrored about the symmetry line
 XM5 v3 v3 vl vl sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
-XM6 v3 inn v4 gnd sky130_fd_pr__nfet_03v3_nvt w=8 l=0.6 nf=8
+XM6 v3 inn v4 gnd sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=8 mult=8
 XM7 v4 inp v3 v3 sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
 XM8 v4 v4 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=8
 * output stage: outp = I(MPp) + I(MSp) - 2.75 I2 - I(M11) - pair, outn likewise with I1

@@ -18,7 +18,7 @@ write half_nmos_intL "* PLANTED FAULT (tests/lpf3/test_lpf3.tcl): lpf3_elliptic 
 * Written by tests/cases/lpf3_faults.tcl from the cells." [list \
     [plant $lpf {(?n)^(XiL .*) integrator (nu=)} {\1 integrator_half_nmos \2} 1] \
     [plant [netedit::rename $int integrator integrator_half_nmos] {(?n) gm_unit$} { gm_unit_half_nmos} 2] \
-    [plant [netedit::rename $gmu gm_unit gm_unit_half_nmos] {nfet_03v3_nvt w=16 l=0.6 nf=16} {nfet_03v3_nvt w=8 l=0.6 nf=8} 2]]
+    [plant [netedit::rename $gmu gm_unit gm_unit_half_nmos] {nfet_03v3_nvt w=1 l=0.6 m=16 mult=16} {nfet_03v3_nvt w=1 l=0.6 m=8 mult=8} 2]]
 
 write vcmc_gnd_int1 "* PLANTED FAULT (tests/lpf3/test_lpf3.tcl): lpf3_elliptic with integrator 1's CM control net vcmc
 * (the gates of its cells' CM devices, driven by its cm_fb) shorted to ground: the output CM check

@@ -34,12 +34,12 @@ XCtn outn vss sky130_fd_pr__cap_mim_m3_1 w={wt} l={wt}
 .subckt gm_unit_half_nmos inp inn outp outn vcmc vbs vl vdd gnd
 * left half (current I1)
 XM1 v1 v1 vl vl sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
-XM2 v1 inp v2 gnd sky130_fd_pr__nfet_03v3_nvt w=8 l=0.6 nf=8
+XM2 v1 inp v2 gnd sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=8 mult=8
 XM3 v2 inn v1 v1 sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
 XM4 v2 v2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=8
 * right half (current I2), mirrored about the symmetry line
 XM5 v3 v3 vl vl sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
-XM6 v3 inn v4 gnd sky130_fd_pr__nfet_03v3_nvt w=8 l=0.6 nf=8
+XM6 v3 inn v4 gnd sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=8 mult=8
 XM7 v4 inp v3 v3 sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
 XM8 v4 v4 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=8
 * output stage: outp = I(MPp) + I(MSp) - 2.75 I2 - I(M11) - pair, outn likewise with I1

@@ -32,11 +32,11 @@
 .subckt vcm_gen vdd vss vl vg vcm ibh ibl iamp
 * finder branch A (inputs at vhi) and B (inputs at vlo), 1/4 of a gm_unit half
 XA1 a1 a1 vl vl sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 nf=4
-XA2 a1 ibh a2 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 nf=4
+XA2 a1 ibh a2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=4 mult=4
 XA3 a2 ibh a1 a1 sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 nf=4
 XA4 a2 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 nf=2
 XB1 b1 b1 vl vl sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 nf=4
-XB2 b1 ibl b2 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 nf=4
+XB2 b1 ibl b2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=4 mult=4
 XB3 b2 ibl b1 b1 sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 nf=4
 XB4 b2 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 nf=2
 * the finder's own pass device: rail_pass is 40 um for one gm_unit + one cm_replica (5.3 branch
