@@ -49,16 +49,18 @@ netedit::write [file join $outdir tune_loop.spice] $hdr [list $tl]
 # lpf3_elliptic: the replica rail's extra pass width, 40 um (2M + 1)/3 in all, fingers near 5 um
 set lp [body lpf3_elliptic]
 if {$m > 1} {
+    # written per gate (w=<finger> m=<gates> mult=<gates>) as the cells are; finger on the 5 nm grid
     set w [expr {40.0*(2*$m - 2)/3}]; set nf [expr {max(1, round($w/5.0))}]
+    set fw [format %.3f [expr {round($w/$nf/0.005)*0.005}]]
     set lp [plant $lp {(?n)^(Xpr\s+vdd vg vlr vss rail_pass)$} \
-        "\\1\nXPrx vlr vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=[format %.2f $w] l=0.35 nf=$nf" 1]
+        "\\1\nXPrx vlr vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=$fw l=0.35 m=$nf mult=$nf" 1]
 }
 netedit::write [file join $outdir lpf3_elliptic.spice] $hdr [list $lp]
 # cm_fb: as it is, or faster
 set fb [body cm_fb]
 if {$fast} {
-    set fb [plant $fb {(?n)^(XN9\s+tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt) w=1.12 l=1 nf=1$} {\1 w=4.48 l=1 nf=4} 1]
-    set fb [plant $fb {(?n)^(XN[56]\s.*) w=1.75 l=1 nf=1$} {\1 w=7 l=1 nf=4} 2]
+    set fb [plant $fb {(?n)^(XN9\s+tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt) w=1.12 l=1 nf=1$} {\1 w=1.12 l=1 m=4 mult=4} 1]
+    set fb [plant $fb {(?n)^(XN[56]\s.*) w=1.75 l=1 nf=1$} {\1 w=1.75 l=1 m=4 mult=4} 2]
     set fb [plant $fb {(?n)^(XCc\s+vcmc gnd sky130_fd_pr__cap_mim_m3_1) w=30 l=30$} {\1 w=15 l=15} 1]
 }
 netedit::write [file join $outdir cm_fb.spice] $hdr [list $fb]

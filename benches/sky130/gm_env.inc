@@ -22,14 +22,14 @@ Ib ibias 0 {ibias}
 * 0.1 V (about the 75 mV single-ended peak of the 0.3 Vpp test signal) was chosen over 0.05 V by
 * measurement: per-output CMRR 27..51 dB against 21..40 dB over tt/ss0/sf0/fs70/ff70. Ideal
 * amplifier (Ebal; Rbal/Cbal its output pole) until the bias block builds it from devices (#4).
-XA1 a1 a1 vlg vlg sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 nf=4
+XA1 a1 a1 vlg vlg sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=4 mult=4
 XA2 a1 vhi a2 0 sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=4 mult=4
-XA3 a2 vhi a1 a1 sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 nf=4
-XA4 a2 a2 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 nf=2
-XB1 b1 b1 vlg vlg sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 nf=4
+XA3 a2 vhi a1 a1 sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=4 mult=4
+XA4 a2 a2 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=2 mult=2
+XB1 b1 b1 vlg vlg sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=4 mult=4
 XB2 b1 vlo b2 0 sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=4 mult=4
-XB3 b2 vlo b1 b1 sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 nf=4
-XB4 b2 b2 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 nf=2
+XB3 b2 vlo b1 b1 sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=4 mult=4
+XB4 b2 b2 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=2 mult=2
 Vdh vhi vbal 0.1
 Vdl vbal vlo 0.1
 Ebal vbx 0 b2 a2 100

@@ -27,10 +27,10 @@ Van1 dn1 in1 0
 Van2 dn2 in2 0
 Van3 dn3 in3 0
 Van4 dn4 in4 0
-XLN1 dn1 dn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 nf=2
-XLN2 dn2 dn2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 nf=2
-XLN3 dn3 dn3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 nf=2
-XLN4 dn4 dn4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 nf=2
+XLN1 dn1 dn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 m=2 mult=2
+XLN2 dn2 dn2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 m=2 mult=2
+XLN3 dn3 dn3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 m=2 mult=2
+XLN4 dn4 dn4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 m=2 mult=2
 @IC@
 
 .control

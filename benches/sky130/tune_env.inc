@@ -13,9 +13,9 @@ Vdd vdd 0 {vsup}
 Vdb vdd vddb 0
 Xbt vddb 0 vcm vgx vg vlr ics icm2 icm3 icm4 bias_top
 * unused integrator tail sinks: PMOS diode loads as their cm_replica cells would be
-XL2 icm2 icm2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
-XL3 icm3 icm3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
-XL4 icm4 icm4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
+XL2 icm2 icm2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
+XL3 icm3 icm3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
+XL4 icm4 icm4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
 Xpr vddb vg vlr 0 rail_pass
 * served rail: rail_pass_served is a copy of rail_pass (or of a planted fault) that the runner
 * renames, so that the loop's own rail keeps the real cell

@@ -20,7 +20,8 @@
 *     ip2 -> tune_loop iosrc, in1 -> tune_loop iosnk (the comparison current)
 *     ip3 -> vcm_gen ibh, in2 -> vcm_gen ibl (the finder's +-0.1 V offset)
 *   amplifier tails and CM-loop tails, where a few % do not matter, come from a plain NMOS
-*   mirror bank fed by ip4: diode XBd and copies XB1..XB7 (L = 2 um, 1 um fingers).
+*   mirror bank fed by ip4: diode XBd and copies XB1..XB7 (L = 2 um, 2 gates of 1 um; fingered
+*   devices per gate, w=<finger> m=<gates> mult=<gates>, as in gm_unit).
 *   in3 is spare (held on the bank diode's level by XS, a diode load, so its cascode stays biased).
 * vcm_gen's finder branches sit on the replica rail too (they must see the locked rail), with their
 * own small pass device on vg (see vcm_gen).
@@ -29,14 +30,14 @@ Xref vdd vss ip1 ip2 ip3 ip4 in1 in2 in3 in4 rtop ibias_ref
 Xtl  vdd vss vcm vg vlr ip1 in4 ip2 in1 icmt iampt tune_loop
 Xvg  vdd vss vlr vgp vcm ip3 in2 iampv vcm_gen
 * NMOS mirror bank from ip4
-XBd  ip4 ip4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2
-XB1  icmt ip4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2
-XB2  iampt ip4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2
-XB3  iampv ip4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2
-XB4  icm1 ip4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2
-XB5  icm2 ip4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2
-XB6  icm3 ip4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2
-XB7  icm4 ip4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2
+XBd  ip4 ip4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2
+XB1  icmt ip4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2
+XB2  iampt ip4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2
+XB3  iampv ip4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2
+XB4  icm1 ip4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2
+XB5  icm2 ip4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2
+XB6  icm3 ip4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2
+XB7  icm4 ip4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2
 * spare sinking copy in3: a PMOS diode load from vdd keeps its cascode in saturation
-XS   in3 in3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
+XS   in3 in3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
 .ends bias_top

@@ -28,11 +28,12 @@
 * amplifier's gain. A 2 uA step into one side of node L settled in 0.2..0.5 us without ringing at
 * tt, ss/0 C, sf/0 C and fs/70 C in a one-off design run; no bench in benches/ repeats it yet, so
 * the loop's stability is held only indirectly (node CM rows of check_lpf3 at every corner).
+* Fingered devices are written per gate (w=<finger> m=<gates> mult=<gates>), as in gm_unit.
 .subckt cm_fb outp outn vcm vcmc ibias vdd gnd
 XN9  tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.12 l=1 nf=1
 XN7a a outp tail tail sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 nf=1
 XN7b a outn tail tail sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 nf=1
-XN8  vcmc vcm tail tail sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
+XN8  vcmc vcm tail tail sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
 XN5  a a gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
 XN6  vcmc a gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
 XCc  vcmc gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -19,8 +19,10 @@
 * N10 the CM device (= M11) and the output CM conductance pair (both gates at vs here). Full size
 * because every copy must be structurally the cell's: with a half-size core and its copies at other
 * finger counts the copies' DIBL (drains at vbp, diodes at v2) differed from the cell's by 1.5..2.5 %,
-* 2..4 uA at ff/70 C. The replica's output node vs (drains of NPo, N8o, N10) sits at
-* the cell output's operating point; the loop drives vcmc until vs = vcmg, and then every gm_unit
+* 2..4 uA at ff/70 C. Every fingered device is written per gate, w=<finger> m=<gates> mult=<gates>,
+* as in gm_unit (its header: corner shifts and mismatch scale with the instance width, so only the
+* per-gate form is the device the layout draws). The replica's output node vs (drains of NPo, N8o,
+* N10) sits at the cell output's operating point; the loop drives vcmc until vs = vcmg, and then every gm_unit
 * with its inputs at vcmg on the same rail balances its outputs at vcmg too. Nothing here touches
 * a cell's signal path: only vcmc, a quiet DC net, is shared (the thesis's point).
 *
@@ -36,25 +38,25 @@
 * dominant pole; vs is the faster node. Cc (MIM 10x10 um, about 0.2 pF) keeps the loop damped
 * even when the replica serves a single cell.
 .subckt cm_replica vcmg vcmc vbs vl vdd ibias gnd
-* replica: one half and one output of gm_unit (the native N2 per gate, as gm_unit's M2)
-XN1  r1 r1 vl vl sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
+* replica: one half and one output of gm_unit, per gate as gm_unit
+XN1  r1 r1 vl vl sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=16 mult=16
 XN2  r1 vcmg r2 gnd sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=16 mult=16
-XN3  r2 vcmg r1 r1 sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
-XN4  r2 r2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=8
-XN8o vs r2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=19.25 l=0.35 nf=22
-XNPo vs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.5 l=1.5 nf=13
-XN10 vs vcmc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 nf=2
+XN3  r2 vcmg r1 r1 sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=16 mult=16
+XN4  r2 r2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=8 mult=8
+XN8o vs r2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=22 mult=22
+XNPo vs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=13 mult=13
+XN10 vs vcmc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 m=2 mult=2
 * an output's common-mode conductance pair (diode and cross both sit at vs here)
 XNcd vs vs gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1
 XNcx vs vs gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1
 * output-source bias vbs: half the replica branch current (N4c, a copy of N4) into the diode Pd
-XN4c vbs r2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 nf=4
-XPd  vbs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 nf=2
+XN4c vbs r2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=4 mult=4
+XPd  vbs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=2 mult=2
 * auxiliary amplifier: tail mirror, PMOS pair, NMOS mirror load
-XNb  ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
-XN9  tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
-XN7  a vs tail tail sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
-XN8  vcmc vcmg tail tail sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
+XNb  ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
+XN9  tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
+XN7  a vs tail tail sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
+XN8  vcmc vcmg tail tail sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
 XN5  a a gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
 XN6  vcmc a gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
 XCc  vcmc gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10

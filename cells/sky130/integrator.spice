@@ -36,11 +36,12 @@
 *
 * Local rail: the pass device carries the node's load, 2 gm_unit cores (2 x 2 I0) and cm_replica (its
 * one full half, I0): 5 I0, against the 3 I0 of a rail_pass (one gm_unit and one cm_replica on
-* 40 um), so 66.7 um (13 fingers): at the same gate every rail then carries the same current per um
-* and sits at the tuning loop's replica rail (a current-source pass device holds a rail by the load
+* 40 um), so 5/3 of 40 um: 13 gates of 5.13 um (66.69 um; per gate, w=5.13 m=13 mult=13, as in
+* gm_unit: corner shifts and mismatch scale with the instance width). At the same gate every rail
+* then carries the same current per um and sits at the tuning loop's replica rail (a current-source pass device holds a rail by the load
 * ratio, not by a voltage: 5 % off in width is about 9 mV and 3.5 % of gm at tt).
 .subckt integrator inap inan inbp inbn outp outn vcm vg icm vdd vss nu=6 wt=3.7
-XP   vl vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=66.7 l=0.35 nf=13
+XP   vl vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.13 l=0.35 m=13 mult=13
 XCl  vl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcm  vcm vcmcr vbs vl vdd icm vss cm_replica
 Xfb  outp outn vcm vcmc icm vdd vss cm_fb

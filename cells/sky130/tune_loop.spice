@@ -37,6 +37,7 @@
 * load XA3/XA4 from vdd and a quarter-size tail (2.45 uA: a small input-pair gm sets a low loop
 * bandwidth with a modest Cc); then PMOS common source XA5 from vdd (8x XA4: the stage-2 current at
 * XA4's current density, no systematic offset) with an NMOS current-sink load XA6 (4x the tail).
+* Fingered devices are written per gate (w=<finger> m=<gates> mult=<gates>), as in gm_unit.
 * The NMOS bias (tail, sink) comes from the iamp sink through XAm (a quarter copy of the iamp
 * diode XAb) into the diode XAn. Sign: gm too low -> outp_r falls below outn_r -> XA2 conducts
 * less -> x1 rises -> XA5 conducts less -> vg falls -> pass current and vlr rise -> gm rises.
@@ -93,18 +94,18 @@ Xcmr vcm vcmc_r vbs_r vlr vdd icm vss cm_replica
 XRo  iosnk iosrc vss sky130_fd_pr__res_xhigh_po_0p69 l=5.1
 * loop amplifier: bias. The iamp sink sets a PMOS diode; a quarter copy feeds the NMOS diode of the
 * tail and of the second stage's load
-XAb  iamp iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
+XAb  iamp iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
 XAm  nb iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 nf=1
 XAn  nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
 * stage 1: NMOS pair (inputs at the CM ground), PMOS mirror load referenced to vdd
 XAt  tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
-XA1  a iosrc tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2
-XA2  x1 iosnk tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2
+XA1  a iosrc tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2 mult=2
+XA2  x1 iosnk tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2 mult=2
 XA3  a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 nf=1
 XA4  x1 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 nf=1
 * stage 2: PMOS common source from vdd (8x XA4), NMOS current-sink load (4x the tail)
-XA5  vg x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.4 l=1 nf=8
-XA6  vg nb vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=1 nf=4
+XA5  vg x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 m=8 mult=8
+XA6  vg nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 m=4 mult=4
 XCc  vg x1 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCf  vdd vg sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends tune_loop

@@ -25,15 +25,16 @@
 * Buffer: amplifier 2, the same OTA as a unity-gain follower, drives vcm: its output resistance
 * (about 1/gm of the pair) carries only the mismatch of the tuning loop's two test-current copies
 * and the gate leakage of the cells. Cc1, Cc2 (MIM) are the amplifiers' dominant poles.
+* Fingered devices are written per gate (w=<finger> m=<gates> mult=<gates>), as in gm_unit.
 .subckt vcm_gen vdd vss vl vg vcm ibh ibl iamp
-* finder branch A (inputs at vhi) and B (inputs at vlo), 1/8 of a gm_unit half (native per gate, as M2)
-XA1 a1 a1 vl vl sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 nf=2
+* finder branch A (inputs at vhi) and B (inputs at vlo), 1/8 of a gm_unit half (per gate, as gm_unit)
+XA1 a1 a1 vl vl sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=2 mult=2
 XA2 a1 ibh a2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=2 mult=2
-XA3 a2 ibh a1 a1 sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 nf=2
+XA3 a2 ibh a1 a1 sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=2 mult=2
 XA4 a2 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 nf=1
-XB1 b1 b1 vl vl sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 nf=2
+XB1 b1 b1 vl vl sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=2 mult=2
 XB2 b1 ibl b2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=2 mult=2
-XB3 b2 ibl b1 b1 sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 nf=2
+XB3 b2 ibl b1 b1 sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=2 mult=2
 XB4 b2 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 nf=1
 * the finder's own pass device, sized to the finder's share of the replica rail's current at tt
 * (measured: see the closing note of #5), so the replica rail keeps a served rail's load ratio
@@ -49,18 +50,18 @@ XRl2 vbal ibl vss sky130_fd_pr__res_xhigh_po_0p69 l=6.5
 XDh ibh vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XDb vbal vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * amplifier bias: diode on the iamp sink, tails mirrored from it
-XP0 iamp iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
+XP0 iamp iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
 * amplifier 1: b2 on the diode side, a2 on the output side (output vbal)
-XT1 t1 iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
-XI1 m1 b2 t1 t1 sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
-XI2 vbal a2 t1 t1 sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
+XT1 t1 iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
+XI1 m1 b2 t1 t1 sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
+XI2 vbal a2 t1 t1 sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
 XL1 m1 m1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
 XL2 vbal m1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
 XCc1 vbal vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * amplifier 2, unity-gain follower: vbal on the diode side, vcm (output) fed back to the output side
-XT2 t2 iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
-XJ1 m2 vbal t2 t2 sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
-XJ2 vcm vcm t2 t2 sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
+XT2 t2 iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
+XJ1 m2 vbal t2 t2 sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
+XJ2 vcm vcm t2 t2 sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
 XK1 m2 m2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
 XK2 vcm m2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
 XCc2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -18,12 +18,14 @@
 * current I1, right branch I2; outp = I(MPp) - 2.75*I2 (NMOS mirror of M8) - I(M11): the differential
 * signal leaves through the NMOS mirrors only, the PMOS side of the output is a DC current source.
 *
-* Sizes (L = 0.35 um, lvt, except the input NMOS):
-*   input NMOS M2/M6: sky130_fd_pr__nfet_03v3_nvt (native), 16 gates of 1 um (w=1 m=16 mult=16),
-*     L 0.6 um; both are model bins of the kit (the native is binned: L 0.5/0.6/0.8 only). Written
-*     per gate so that schematic and extraction describe the same 16 gates: the native's threshold
-*     term uses the instance w (as w=16 nf=16 it sat 5.4 mV low, 11.6 % more current at M2's tt
-*     bias), and mult gives its mismatch draw the area of 16 gates (m alone repeats one 1 um draw).
+* Sizes (L = 0.35 um, lvt, except the input NMOS). Every fingered device is written per gate,
+*   w=<finger> m=<gates> mult=<gates>, so that schematic and extraction describe the same gates: the
+*   kit scales its corner Vth shifts (and the native's threshold) with the instance w, the total for
+*   a w/nf device (as w=7 nf=8 the NMOS diodes were up to 19.6 % off their 8 gates in current at
+*   fs, the PMOS 2..7 %; the native as w=16 nf=16 sat 5.4 mV low even at tt), and mult gives the
+*   mismatch draw the area of all the gates (m alone repeats one gate's draw).
+*   input NMOS M2/M6: sky130_fd_pr__nfet_03v3_nvt (native), 16 gates of 1 um, L 0.6 um; both are
+*     model bins of the kit (the native is binned: L 0.5/0.6/0.8 only).
 *     Body on gnd: a native device sits in the bare p-substrate, there is no well to tie to its source.
 *   input PMOS M3/M7 and PMOS diodes M1/M5: 134.4 um as 16 fingers of 8.4 um.
 *   NMOS diodes M4/M8: 7 um as 8 fingers of 0.875 um; NMOS output mirrors M8o/M4o 2.75x (19.25 um,
@@ -74,7 +76,7 @@
 *   64 uS output conductance per output at tt, up to 140 uS at fs/70 C, so gm/go was 1.8..5.5 and
 *   every integrator of the ladder was lossy (behavioural filter fc 13.5 MHz, tests/known_open.tsv
 *   of #3). The signal now leaves through the NMOS mirrors alone (2.75x, which keeps gm at a given
-*   rail: the lock rail at ss/0 C/1.71 V is 1.62 V), and the PMOS side of each output is a long
+*   rail: the lock rail at ss/0 C/1.71 V is 1.64 V), and the PMOS side of each output is a long
 *   (L 1.5 um) current source from the outer rail, where 0.8 V of headroom is left above the outputs.
 *   Output conductance per output 15..22 uS over the corners (gm/go 11..17), and no PMOS gate on
 *   the diode nodes v1/v3 any more, so the cell is faster too (gm -3 dB 1.23..1.36 GHz).
@@ -89,28 +91,28 @@
 * does not move with the signal; diodes and mirrors on gnd / vl; output sources on vdd.
 .subckt gm_unit inp inn outp outn vcmc vbs vl vdd gnd
 * left half (current I1)
-XM1 v1 v1 vl vl sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
+XM1 v1 v1 vl vl sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=16 mult=16
 XM2 v1 inp v2 gnd sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=8 mult=8
-XM3 v2 inn v1 v1 sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
-XM4 v2 v2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=8
+XM3 v2 inn v1 v1 sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=16 mult=16
+XM4 v2 v2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=8 mult=8
 * right half (current I2), mirrored about the symmetry line
-XM5 v3 v3 vl vl sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
+XM5 v3 v3 vl vl sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=16 mult=16
 XM6 v3 inn v4 gnd sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=8 mult=8
-XM7 v4 inp v3 v3 sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
-XM8 v4 v4 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=8
+XM7 v4 inp v3 v3 sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=16 mult=16
+XM8 v4 v4 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=8 mult=8
 * output stage: outp = I(MPp) + I(MSp) - 2.75 I2 - I(M11) - pair, outn likewise with I1
-XM8o outp v4 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=19.25 l=0.35 nf=22
-XM11 outp vcmc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 nf=2
-XMPp outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.5 l=1.5 nf=11
-XMSp outp vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 nf=2
-XM4o outn v2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=19.25 l=0.35 nf=22
-XM12 outn vcmc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 nf=2
-XMPn outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.5 l=1.5 nf=11
-XMSn outn vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 nf=2
+XM8o outp v4 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=22 mult=22
+XM11 outp vcmc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 m=2 mult=2
+XMPp outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=11 mult=11
+XMSp outp vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=2 mult=2
+XM4o outn v2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=22 mult=22
+XM12 outn vcmc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 m=2 mult=2
+XMPn outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=11 mult=11
+XMSn outn vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=2 mult=2
 * source bias: half of each branch current into the diode MPd
-XM4c vbp v2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 nf=4
-XM8c vbp v4 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 nf=4
-XMPd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 nf=4
+XM4c vbp v2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=4 mult=4
+XM8c vbp v4 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=4 mult=4
+XMPd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=4 mult=4
 * output common-mode conductance (Nauta's diode/cross pairs): +g and -g differentially, 2g in CM
 XCdp outp outp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1
 XCxp outp outn gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1

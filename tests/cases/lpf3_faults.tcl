@@ -50,7 +50,7 @@ netedit::write [file join $root tests cases tune_loop_rt_fixed.spice] "* PLANTED
     [plant $tun {(?n)^X(R[pn][1-8]) (\S+) (\S+) vss sky130_fd_pr__res_xhigh_po_0p69 l=5.1$} {\1 \2 \3 16084.5} 16]]
 netedit::write [file join $root tests cases tune_loop_rt_short.spice] "* PLANTED FAULT (tests/tune/test_tune.tcl): tune_loop (same name: it replaces the cell) with the
 * units of its test resistor Rt drawn 4.1 um long instead of 5.1 um: Rt is 20 % low, the loop locks
-* gm 24 % high and needs a higher rail. At ss/0 C/1.71 V, the corner whose lock rail sits 30 mV
+* gm 24 % high and needs a higher rail. At ss/0 C/1.71 V, the corner whose lock rail sits 10 mV
 * under the 1.65 V the pass device leaves, the vl_lock row must fail.
 * Written by tests/cases/lpf3_faults.tcl from the cells." [list \
     [plant $tun {(?n)^(XR[pn][1-8] \S+ \S+ vss sky130_fd_pr__res_xhigh_po_0p69) l=5.1$} {\1 l=4.1} 16]]

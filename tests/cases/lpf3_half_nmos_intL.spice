@@ -20,7 +20,7 @@ XC2tp n1p outp sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42
 XC2tn n1n outn sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42
 .ends lpf3_elliptic
 .subckt integrator_half_nmos inap inan inbp inbn outp outn vcm vg icm vdd vss nu=6 wt=3.7
-XP   vl vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=66.7 l=0.35 nf=13
+XP   vl vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.13 l=0.35 m=13 mult=13
 XCl  vl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcm  vcm vcmcr vbs vl vdd icm vss cm_replica
 Xfb  outp outn vcm vcmc icm vdd vss cm_fb
@@ -33,28 +33,28 @@ XCtn outn vss sky130_fd_pr__cap_mim_m3_1 w={wt} l={wt}
 .ends integrator_half_nmos
 .subckt gm_unit_half_nmos inp inn outp outn vcmc vbs vl vdd gnd
 * left half (current I1)
-XM1 v1 v1 vl vl sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
+XM1 v1 v1 vl vl sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=16 mult=16
 XM2 v1 inp v2 gnd sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=8 mult=8
-XM3 v2 inn v1 v1 sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
-XM4 v2 v2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=8
+XM3 v2 inn v1 v1 sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=16 mult=16
+XM4 v2 v2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=8 mult=8
 * right half (current I2), mirrored about the symmetry line
-XM5 v3 v3 vl vl sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
+XM5 v3 v3 vl vl sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=16 mult=16
 XM6 v3 inn v4 gnd sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=8 mult=8
-XM7 v4 inp v3 v3 sky130_fd_pr__pfet_01v8_lvt w=134.4 l=0.35 nf=16
-XM8 v4 v4 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=8
+XM7 v4 inp v3 v3 sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=16 mult=16
+XM8 v4 v4 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=8 mult=8
 * output stage: outp = I(MPp) + I(MSp) - 2.75 I2 - I(M11) - pair, outn likewise with I1
-XM8o outp v4 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=19.25 l=0.35 nf=22
-XM11 outp vcmc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 nf=2
-XMPp outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.5 l=1.5 nf=11
-XMSp outp vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 nf=2
-XM4o outn v2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=19.25 l=0.35 nf=22
-XM12 outn vcmc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 nf=2
-XMPn outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.5 l=1.5 nf=11
-XMSn outn vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 nf=2
+XM8o outp v4 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=22 mult=22
+XM11 outp vcmc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 m=2 mult=2
+XMPp outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=11 mult=11
+XMSp outp vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=2 mult=2
+XM4o outn v2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=22 mult=22
+XM12 outn vcmc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 m=2 mult=2
+XMPn outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=11 mult=11
+XMSn outn vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=2 mult=2
 * source bias: half of each branch current into the diode MPd
-XM4c vbp v2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 nf=4
-XM8c vbp v4 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 nf=4
-XMPd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 nf=4
+XM4c vbp v2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=4 mult=4
+XM8c vbp v4 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=4 mult=4
+XMPd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=4 mult=4
 * output common-mode conductance (Nauta's diode/cross pairs): +g and -g differentially, 2g in CM
 XCdp outp outp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1
 XCxp outp outn gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1

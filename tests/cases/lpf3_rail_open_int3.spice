@@ -18,7 +18,7 @@ XC2tp n1p outp sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42
 XC2tn n1n outn sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42
 .ends lpf3_elliptic
 .subckt integrator_rail_open inap inan inbp inbn outp outn vcm vg icm vdd vss nu=6 wt=3.7
-XP   vl_open vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=66.7 l=0.35 nf=13
+XP   vl_open vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.13 l=0.35 m=13 mult=13
 XCl  vl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcm  vcm vcmcr vbs vl vdd icm vss cm_replica
 Xfb  outp outn vcm vcmc icm vdd vss cm_fb

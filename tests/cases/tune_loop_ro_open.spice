@@ -42,18 +42,18 @@ Xcmr vcm vcmc_r vbs_r vlr vdd icm vss cm_replica
 XRo  iosnk_open iosrc vss sky130_fd_pr__res_xhigh_po_0p69 l=5.1
 * loop amplifier: bias. The iamp sink sets a PMOS diode; a quarter copy feeds the NMOS diode of the
 * tail and of the second stage's load
-XAb  iamp iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
+XAb  iamp iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
 XAm  nb iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 nf=1
 XAn  nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
 * stage 1: NMOS pair (inputs at the CM ground), PMOS mirror load referenced to vdd
 XAt  tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
-XA1  a iosrc tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2
-XA2  x1 iosnk tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2
+XA1  a iosrc tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2 mult=2
+XA2  x1 iosnk tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2 mult=2
 XA3  a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 nf=1
 XA4  x1 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 nf=1
 * stage 2: PMOS common source from vdd (8x XA4), NMOS current-sink load (4x the tail)
-XA5  vg x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.4 l=1 nf=8
-XA6  vg nb vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=1 nf=4
+XA5  vg x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 m=8 mult=8
+XA6  vg nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 m=4 mult=4
 XCc  vg x1 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCf  vdd vg sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends tune_loop

@@ -31,14 +31,14 @@
 * and the gate leakage of the cells. Cc1, Cc2 (MIM) are the amplifiers' dominant poles.
 .subckt vcm_gen vdd vss vl vg vcm ibh ibl iamp
 * finder branch A (inputs at vhi) and B (inputs at vlo), 1/4 of a gm_unit half
-XA1 a1 a1 vl vl sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 nf=4
+XA1 a1 a1 vl vl sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=4 mult=4
 XA2 a1 ibh a2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=4 mult=4
-XA3 a2 ibh a1 a1 sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 nf=4
-XA4 a2 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 nf=2
-XB1 b1 b1 vl vl sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 nf=4
+XA3 a2 ibh a1 a1 sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=4 mult=4
+XA4 a2 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=2 mult=2
+XB1 b1 b1 vl vl sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=4 mult=4
 XB2 b1 ibl b2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 m=4 mult=4
-XB3 b2 ibl b1 b1 sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 nf=4
-XB4 b2 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 nf=2
+XB3 b2 ibl b1 b1 sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 m=4 mult=4
+XB4 b2 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.875 l=0.35 m=2 mult=2
 * the finder's own pass device: rail_pass is 40 um for one gm_unit + one cm_replica (5.3 branch
 * currents from the rail); the two quarter branches draw 0.5 of a branch current: 40*0.5/5.3
 XPf vl vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.35 nf=1
@@ -52,18 +52,18 @@ XRl1 vbal ibl vss sky130_fd_pr__res_xhigh_po_0p69 l=6.5
 XDh ibh vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XDb vbal vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * amplifier bias: diode on the iamp sink, tails mirrored from it
-XP0 iamp iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
+XP0 iamp iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
 * amplifier 1: b2 on the diode side, a2 on the output side (output vbal)
-XT1 t1 iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
-XI1 m1 b2 t1 t1 sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
-XI2 vbal a2 t1 t1 sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
+XT1 t1 iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
+XI1 m1 b2 t1 t1 sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
+XI2 vbal a2 t1 t1 sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
 XL1 m1 m1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
 XL2 vbal m1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
 XCc1 vbal vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * amplifier 2, unity-gain follower: vbal on the diode side, vcm (output) fed back to the output side
-XT2 t2 iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
-XJ1 m2 vbal t2 t2 sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
-XJ2 vcm vcm t2 t2 sky130_fd_pr__pfet_01v8_lvt w=11.2 l=1 nf=2
+XT2 t2 iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
+XJ1 m2 vbal t2 t2 sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
+XJ2 vcm vcm t2 t2 sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 m=2 mult=2
 XK1 m2 m2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
 XK2 vcm m2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1
 XCc2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -6,46 +6,46 @@ Pins: inp inn outp outn vcm vdd vss (vcm is the block's CM ground, an output). E
 
 | parameter | conditions | brief | limit | min | typ | max | status, corners |
 |---|---|---|---|---|---|---|---|
-| locked gm, tuning loop's served cell (uA/V) | served rail, loop closed | 250 within 5% | 237.5..262.5 | 248.2 | 250.5 | 254.1 | PASS 45 |
-| locked gm, filter units in situ (uA/V) | ga1 ga3 gb1 gb3 of the block, the unit furthest from 250 | 250 within 5% | 237.5..262.5 | 246.7 | 248.9 | 252.7 | PASS 45 |
-| gm*R against tt (%) | R/C sections ll hh hl lh | gm tracks 1/R | -5..5 | -0.150 | - | 0.245 | PASS 4 |
-| untuned gm (uA/V) | tt lock rail held fixed | reported beside locked gm | report | 43.86 | 250.0 | 725.5 | report 45 |
-| unit current (local + outer rail) (uA) |  | 250 | 300 | 199.0 | 234.5 | 289.2 | PASS 45 |
-| gm -3 dB frequency (GHz) |  | 1 | 1 | 1.13 | 1.17 | 1.24 | PASS 45 |
-| HD3 of the unit's output current (dBc) | 0.3 Vpp, 5 MHz | -40 | -40 | -75.08 | -45.97 | -43.60 | PASS 45 |
-| CMRR per output (dB) | 1 MHz | 40 | 40 | 46.09 | 55.91 | 75.68 | PASS 45 |
-| output CM error, unit as termination (mV) |  | 30 | 30 | 0.022 | 0.272 | 527.6 | FAIL at 4 of 45 |
-| filter node CM error (nodes 1, L, 3) (mV) | power-up state | 30 | 30 | 1.73 | 4.09 | 6.42 | PASS 45 |
-| cut-off (ripple-band edge) (MHz) | MOS corners | 40 within 5% | 38..42 | 38.22 | 39.75 | 40.90 | PASS 45 |
-| fc*R*C against tt (MHz) | R/C sections | 40 within 5% | 38..42 | 38.65 | - | 40.30 | PASS 4 |
-| passband ripple (dB) | 1 MHz..fc | 0.5 | 0.5 | 0.096 | 0.114 | 0.191 | PASS 45 |
-| rejection at 80 MHz (dB) |  | 25 | 25 | 25.82 | 27.38 | 28.01 | PASS 45 |
-| PSRR at 1 MHz, nominal devices (dB) | symmetric: a bound | 30 | 30 | 217.7 | 229.6 | 232.4 | PASS 45 |
-| input-referred noise (uVrms) | 1 kHz..40 MHz | 150 | 150 | 462.9 | 515.3 | 588.6 | FAIL at 45 of 45 |
+| locked gm, tuning loop's served cell (uA/V) | served rail, loop closed | 250 within 5% | 237.5..262.5 | 249.6 | 250.7 | 252.3 | PASS 45 |
+| locked gm, filter units in situ (uA/V) | ga1 ga3 gb1 gb3 of the block, the unit furthest from 250 | 250 within 5% | 237.5..262.5 | 248.8 | 249.1 | 250.4 | PASS 45 |
+| gm*R against tt (%) | R/C sections ll hh hl lh | gm tracks 1/R | -5..5 | -0.151 | - | 0.244 | PASS 4 |
+| untuned gm (uA/V) | tt lock rail held fixed | reported beside locked gm | report | 39.49 | 250.0 | 745.3 | report 45 |
+| unit current (local + outer rail) (uA) |  | 250 | 300 | 200.6 | 233.9 | 286.5 | PASS 45 |
+| gm -3 dB frequency (GHz) |  | 1 | 1 | 1.12 | 1.17 | 1.24 | PASS 45 |
+| HD3 of the unit's output current (dBc) | 0.3 Vpp, 5 MHz | -40 | -40 | -60.83 | -45.91 | -43.84 | PASS 45 |
+| CMRR per output (dB) | 1 MHz | 40 | 40 | 41.02 | 53.29 | 79.98 | PASS 45 |
+| output CM error, unit as termination (mV) |  | 30 | 30 | 0.006 | 0.302 | 1.32 | PASS 45 |
+| filter node CM error (nodes 1, L, 3) (mV) | power-up state | 30 | 30 | 2.77 | 4.06 | 5.48 | PASS 45 |
+| cut-off (ripple-band edge) (MHz) | MOS corners | 40 within 5% | 38..42 | 38.21 | 39.88 | 40.94 | PASS 45 |
+| fc*R*C against tt (MHz) | R/C sections | 40 within 5% | 38..42 | 38.93 | - | 40.43 | PASS 4 |
+| passband ripple (dB) | 1 MHz..fc | 0.5 | 0.5 | 0.096 | 0.121 | 0.240 | PASS 45 |
+| rejection at 80 MHz (dB) |  | 25 | 25 | 25.32 | 27.3 | 28.10 | PASS 45 |
+| PSRR at 1 MHz, nominal devices (dB) | symmetric: a bound | 30 | 30 | 219.9 | 232.2 | 232.6 | PASS 45 |
+| input-referred noise (uVrms) | 1 kHz..40 MHz | 150 | 150 | 468.2 | 515.9 | 586.7 | FAIL at 45 of 45 |
 | area of filter plus bias | no layout yet | 0.03 | 0.03 | not run |  |  | - |
-| passband, behavioural vs transistor (dB) | tt and the extremes | 0.5 | 0.5 | 0.018 | 0.054 | 0.063 | PASS 3 |
-| fc, behavioural vs transistor (%) | tt and the extremes | 3 | 3 | 0.639 | 1.06 | 1.24 | PASS 3 |
-| HD3, behavioural vs transistor (dB) | tt and the extremes | 3 | 3 | 0.286 | 0.405 | 1.08 | PASS 3 |
-| PSRR at 1 MHz under mismatch (dB) | tt_mm, 30 draws | 30 | 30 | 31.58 | 38.26 | - | PASS |
-| fc under mismatch (MHz) | tt_mm, 30 draws, sigma 14.70 | 40 within 5% | 38..42 | 5.57 | 39.01 | 63.28 | FAIL |
-| input-referred offset (uV) | tt_mm, sigma 24515.1 | - | - | - | -9217.8 | 61116.6 (worst magnitude) | report |
-| tuning-loop lock rail (V) | tt_mm, sigma 61.39 mV | - | - | - | 1.28 | - | report |
-| node CM per volt of differential output (V/V) | tt_mm, nodes 1, L, 3, 1..20 MHz | - | - | - | 0.254 | 0.876 (largest) | report |
-| gm_unit input offset (mV) | tt_mm, 30 draws, sigma 9.81 | - | - | - | 0.520 | 21.74 (worst magnitude) | report |
-| gm_unit gm at a fixed rail (uA/V) | tt_mm, sigma 3.22 % | - | - | 234.3 | 251.9 | 268.3 | report |
+| passband, behavioural vs transistor (dB) | tt and the extremes | 0.5 | 0.5 | 0.028 | 0.055 | 0.122 | PASS 3 |
+| fc, behavioural vs transistor (%) | tt and the extremes | 3 | 3 | 0.709 | 0.88 | 1.08 | PASS 3 |
+| HD3, behavioural vs transistor (dB) | tt and the extremes | 3 | 3 | 0.270 | 0.27 | 1.48 | PASS 3 |
+| PSRR at 1 MHz under mismatch (dB) | tt_mm, 30 draws | 30 | 30 | 30.90 | 37.61 | - | PASS |
+| fc under mismatch (MHz) | tt_mm, 30 draws, sigma 14.84 | 40 within 5% | 38..42 | 4.88 | 39.20 | 64.04 | FAIL |
+| input-referred offset (uV) | tt_mm, sigma 24791.1 | - | - | - | -9253.6 | 60037.9 (worst magnitude) | report |
+| tuning-loop lock rail (V) | tt_mm, sigma 61.02 mV | - | - | - | 1.28 | - | report |
+| node CM per volt of differential output (V/V) | tt_mm, nodes 1, L, 3, 1..20 MHz | - | - | - | 0.256 | 0.913 (largest) | report |
+| gm_unit input offset (mV) | tt_mm, 30 draws, sigma 9.86 | - | - | - | 0.703 | 21.50 (worst magnitude) | report |
+| gm_unit gm at a fixed rail (uA/V) | tt_mm, sigma 3.26 % | - | - | 234.0 | 252.0 | 268.3 | report |
 
 ## Reported figures (no limit)
 
 | figure | min | typ | max |
 |---|---|---|---|
-| passband gain (dB) | -7.48 | -7.22 | -7.08 |
-| -3 dB frequency (MHz) | 50.58 | 51.49 | 52.38 |
-| notch (MHz) | 77.09 | 78.16 | 79.62 |
-| filter HD3, 0.3 Vpp at 5 MHz (dBc) | -49.31 | -40.26 | -37.50 |
-| output CM excursion in that run (mV) | 7.58 | 9.31 | 11.12 |
-| input noise density at 1 MHz (nV/rtHz) | 70.26 | 78.12 | 89.07 |
-| power-up end: largest p-p over its last 3 us (uV; designer's limit 1 mV) | 0.000266 | 0.00256 | 0.0134 |
-| power of the block (mW) | 3.93 | 4.86 | 6.28 |
+| passband gain (dB) | -7.48 | -7.22 | -7.07 |
+| -3 dB frequency (MHz) | 50.60 | 51.57 | 52.20 |
+| notch (MHz) | 77.62 | 78.34 | 78.70 |
+| filter HD3, 0.3 Vpp at 5 MHz (dBc) | -51.66 | -40.33 | -37.13 |
+| output CM excursion in that run (mV) | 7.53 | 9.30 | 10.12 |
+| input noise density at 1 MHz (nV/rtHz) | 70.91 | 78.17 | 88.83 |
+| power-up end: largest p-p over its last 3 us (uV; designer's limit 1 mV) | 3.59e-05 | 0.000153 | 0.0018 |
+| power of the block (mW) | 3.94 | 4.85 | 6.24 |
 
 ## View agreement (tcl/agree.tcl, full form)
 
@@ -54,83 +54,83 @@ View agreement: behavioural (gm model gm_cell.va, lpf3_elliptic.va) against tran
 corners: tt_27_1v80 ss_0_1v71 fs_70_1v89
 corner      quantity                                  behavioural            transistor             difference         limit      status
 tt_27_1v80  gm at rail -50 mV (uA/V)                  204.99                 204.99                 -0.00 %            2.0 %      pass
-tt_27_1v80  gm at lock rail (uA/V)                    250.00                 249.99                 +0.01 %            2.0 %      pass
+tt_27_1v80  gm at lock rail (uA/V)                    250.00                 249.98                 +0.01 %            2.0 %      pass
 tt_27_1v80  gm at rail +50 mV (uA/V)                  300.75                 300.75                 -0.00 %            2.0 %      pass
-tt_27_1v80  gm at input CM -30 mV (uA/V)              266.19                 266.80                 -0.23 %            2.0 %      pass
-tt_27_1v80  gm at input CM +30 mV (uA/V)              246.99                 247.88                 -0.36 %            2.0 %      pass
-tt_27_1v80  HD3 i(outp) 0.3 Vpp 5 MHz (dBc)           -45.97                 -45.97                 +0.00 dB           3 dB       pass
-tt_27_1v80  cubic sign: gain change at 0.15 V (%)     +2.043 expansion       +2.043 expansion       same               same sign  pass
+tt_27_1v80  gm at input CM -30 mV (uA/V)              266.41                 267.07                 -0.25 %            2.0 %      pass
+tt_27_1v80  gm at input CM +30 mV (uA/V)              246.78                 247.61                 -0.34 %            2.0 %      pass
+tt_27_1v80  HD3 i(outp) 0.3 Vpp 5 MHz (dBc)           -45.91                 -45.91                 +0.00 dB           3 dB       pass
+tt_27_1v80  cubic sign: gain change at 0.15 V (%)     +2.055 expansion       +2.055 expansion       same               same sign  pass
 tt_27_1v80  cubic sign: H3 phase re 3x H1 (deg)       +180.0 expansion       -179.4 expansion       same               same sign  pass
-tt_27_1v80  output CM error, termination (mV)         -0.27                  -0.27                  +0.00 mV           5.0 mV     pass
-tt_27_1v80  output CM conductance (uS per output)     43.07                  43.10                  -0.1 %             10.0 %     pass
-tt_27_1v80  diff. output conductance gox (uS)         10.47                  10.47                  +0.0 %             10.0 %     pass
-tt_27_1v80  unit current (uA)                         47.116                 47.101                 +0.015 uA          -          report
-tt_27_1v80  gm at 40 MHz (uA/V)                       249.846                249.839                +0.007 uA/V        -          report
-tt_27_1v80  gm phase at 40 MHz (deg)                  -2.525                 -2.512                 -0.013 deg         -          report
-tt_27_1v80  filter passband |H| 1 MHz..fc (max diff)  -                      -                      0.054 dB @1.0M     0.5 dB     pass
-tt_27_1v80  filter fc (MHz)                           40.170                 39.748                 +1.06 %            3 %        pass
-tt_27_1v80  filter HD3 0.3 Vpp 5 MHz (dBc)            -40.70                 -40.29                 -0.41 dB           3 dB       pass
-tt_27_1v80  filter cubic sign: H3 phase (deg)         -22.7 compression      -27.9 compression      same               same sign  pass
-tt_27_1v80  filter DC gain (dB)                       -7.279                 -7.224                 -0.054 dB          -          report
-tt_27_1v80  filter ripple 1 MHz..fc (dB)              0.136                  0.114                  +0.021 dB          -          report
-tt_27_1v80  filter rejection at 80 MHz (dB)           27.093                 27.379                 -0.287 dB          -          report
-tt_27_1v80  filter notch (MHz)                        78.524                 78.163                 +0.361 MHz         -          report
-tt_27_1v80  filter vcm output (V)                     0.7143                 0.7170                 -2.8 mV            -          report
-tt_27_1v80  filter output CM - vcm, op (mV)           0.00                   4.09                   -4.09 mV           -          report
+tt_27_1v80  output CM error, termination (mV)         -0.30                  -0.30                  +0.00 mV           5.0 mV     pass
+tt_27_1v80  output CM conductance (uS per output)     43.34                  43.37                  -0.1 %             10.0 %     pass
+tt_27_1v80  diff. output conductance gox (uS)         10.43                  10.43                  +0.0 %             10.0 %     pass
+tt_27_1v80  unit current (uA)                         46.968                 46.965                 +0.003 uA          -          report
+tt_27_1v80  gm at 40 MHz (uA/V)                       249.840                249.834                +0.006 uA/V        -          report
+tt_27_1v80  gm phase at 40 MHz (deg)                  -2.534                 -2.521                 -0.014 deg         -          report
+tt_27_1v80  filter passband |H| 1 MHz..fc (max diff)  -                      -                      0.055 dB @1.0M     0.5 dB     pass
+tt_27_1v80  filter fc (MHz)                           40.227                 39.876                 +0.88 %            3 %        pass
+tt_27_1v80  filter HD3 0.3 Vpp 5 MHz (dBc)            -40.63                 -40.36                 -0.27 dB           3 dB       pass
+tt_27_1v80  filter cubic sign: H3 phase (deg)         -22.7 compression      -28.0 compression      same               same sign  pass
+tt_27_1v80  filter DC gain (dB)                       -7.273                 -7.218                 -0.055 dB          -          report
+tt_27_1v80  filter ripple 1 MHz..fc (dB)              0.140                  0.121                  +0.019 dB          -          report
+tt_27_1v80  filter rejection at 80 MHz (dB)           27.036                 27.299                 -0.263 dB          -          report
+tt_27_1v80  filter notch (MHz)                        78.524                 78.343                 +0.181 MHz         -          report
+tt_27_1v80  filter vcm output (V)                     0.7185                 0.7203                 -1.8 mV            -          report
+tt_27_1v80  filter output CM - vcm, op (mV)           0.00                   4.06                   -4.06 mV           -          report
 tt_27_1v80  filter output CM excursion, tran (mV)     3.3                    9.3                    -6.0 mV            -          report
-tt_27_1v80  filter supply current (uA)                1735.8                 2699.9                 -964.1 uA          -          report
-ss_0_1v71   gm at rail -50 mV (uA/V)                  203.66                 203.67                 -0.00 %            2.0 %      pass
-ss_0_1v71   gm at lock rail (uA/V)                    250.01                 249.99                 +0.01 %            2.0 %      pass
-ss_0_1v71   gm at rail +50 mV (uA/V)                  302.63                 302.63                 +0.00 %            2.0 %      pass
-ss_0_1v71   gm at input CM -30 mV (uA/V)              267.18                 267.43                 -0.10 %            2.0 %      pass
-ss_0_1v71   gm at input CM +30 mV (uA/V)              247.95                 249.62                 -0.67 %            2.0 %      pass
-ss_0_1v71   HD3 i(outp) 0.3 Vpp 5 MHz (dBc)           -44.10                 -44.10                 -0.00 dB           3 dB       pass
-ss_0_1v71   cubic sign: gain change at 0.15 V (%)     +2.538 expansion       +2.538 expansion       same               same sign  pass
-ss_0_1v71   cubic sign: H3 phase re 3x H1 (deg)       -180.0 expansion       -179.4 expansion       same               same sign  pass
-ss_0_1v71   output CM error, termination (mV)         -10.15                 -10.06                 -0.09 mV           5.0 mV     pass
-ss_0_1v71   output CM conductance (uS per output)     42.43                  42.44                  -0.0 %             10.0 %     pass
-ss_0_1v71   diff. output conductance gox (uS)         9.11                   9.11                   +0.0 %             10.0 %     pass
-ss_0_1v71   unit current (uA)                         41.995                 41.996                 -0.001 uA          -          report
-ss_0_1v71   gm at 40 MHz (uA/V)                       249.845                249.865                -0.020 uA/V        -          report
-ss_0_1v71   gm phase at 40 MHz (deg)                  -2.505                 -2.456                 -0.049 deg         -          report
-ss_0_1v71   filter passband |H| 1 MHz..fc (max diff)  -                      -                      0.018 dB @40.9M    0.5 dB     pass
-ss_0_1v71   filter fc (MHz)                           41.166                 40.905                 +0.64 %            3 %        pass
-ss_0_1v71   filter HD3 0.3 Vpp 5 MHz (dBc)            -49.69                 -49.41                 -0.29 dB           3 dB       pass
-ss_0_1v71   filter cubic sign: H3 phase (deg)         -27.7 compression      -35.2 compression      same               same sign  pass
-ss_0_1v71   filter DC gain (dB)                       -7.116                 -7.099                 -0.017 dB          -          report
-ss_0_1v71   filter ripple 1 MHz..fc (dB)              0.210                  0.191                  +0.018 dB          -          report
-ss_0_1v71   filter rejection at 80 MHz (dB)           26.887                 27.187                 -0.300 dB          -          report
+tt_27_1v80  filter supply current (uA)                1730.8                 2692.1                 -961.3 uA          -          report
+ss_0_1v71   gm at rail -50 mV (uA/V)                  203.49                 203.49                 -0.00 %            2.0 %      pass
+ss_0_1v71   gm at lock rail (uA/V)                    250.00                 249.98                 +0.01 %            2.0 %      pass
+ss_0_1v71   gm at rail +50 mV (uA/V)                  302.87                 302.87                 +0.00 %            2.0 %      pass
+ss_0_1v71   gm at input CM -30 mV (uA/V)              268.33                 268.90                 -0.21 %            2.0 %      pass
+ss_0_1v71   gm at input CM +30 mV (uA/V)              246.93                 248.39                 -0.59 %            2.0 %      pass
+ss_0_1v71   HD3 i(outp) 0.3 Vpp 5 MHz (dBc)           -43.84                 -43.84                 -0.00 dB           3 dB       pass
+ss_0_1v71   cubic sign: gain change at 0.15 V (%)     +2.615 expansion       +2.615 expansion       same               same sign  pass
+ss_0_1v71   cubic sign: H3 phase re 3x H1 (deg)       +180.0 expansion       -179.4 expansion       same               same sign  pass
+ss_0_1v71   output CM error, termination (mV)         -1.13                  -1.14                  +0.01 mV           5.0 mV     pass
+ss_0_1v71   output CM conductance (uS per output)     43.86                  43.86                  -0.0 %             10.0 %     pass
+ss_0_1v71   diff. output conductance gox (uS)         9.13                   9.13                   +0.0 %             10.0 %     pass
+ss_0_1v71   unit current (uA)                         42.016                 42.016                 +0.001 uA          -          report
+ss_0_1v71   gm at 40 MHz (uA/V)                       249.829                249.853                -0.024 uA/V        -          report
+ss_0_1v71   gm phase at 40 MHz (deg)                  -2.524                 -2.469                 -0.055 deg         -          report
+ss_0_1v71   filter passband |H| 1 MHz..fc (max diff)  -                      -                      0.028 dB @1.0M     0.5 dB     pass
+ss_0_1v71   filter fc (MHz)                           41.210                 40.920                 +0.71 %            3 %        pass
+ss_0_1v71   filter HD3 0.3 Vpp 5 MHz (dBc)            -53.27                 -51.80                 -1.48 dB           3 dB       pass
+ss_0_1v71   filter cubic sign: H3 phase (deg)         -37.0 compression      -43.0 compression      same               same sign  pass
+ss_0_1v71   filter DC gain (dB)                       -7.118                 -7.090                 -0.028 dB          -          report
+ss_0_1v71   filter ripple 1 MHz..fc (dB)              0.214                  0.200                  +0.014 dB          -          report
+ss_0_1v71   filter rejection at 80 MHz (dB)           26.797                 26.933                 -0.136 dB          -          report
 ss_0_1v71   filter notch (MHz)                        78.886                 78.705                 +0.181 MHz         -          report
-ss_0_1v71   filter vcm output (V)                     0.7913                 0.7930                 -1.8 mV            -          report
-ss_0_1v71   filter output CM - vcm, op (mV)           0.00                   1.73                   -1.73 mV           -          report
-ss_0_1v71   filter output CM excursion, tran (mV)     4.4                    8.3                    -4.0 mV            -          report
-ss_0_1v71   filter supply current (uA)                1476.7                 2298.1                 -821.4 uA          -          report
-fs_70_1v89  gm at rail -50 mV (uA/V)                  206.73                 206.73                 -0.00 %            2.0 %      pass
+ss_0_1v71   filter vcm output (V)                     0.8079                 0.8052                 +2.7 mV            -          report
+ss_0_1v71   filter output CM - vcm, op (mV)           0.00                   2.77                   -2.77 mV           -          report
+ss_0_1v71   filter output CM excursion, tran (mV)     4.4                    10.0                   -5.6 mV            -          report
+ss_0_1v71   filter supply current (uA)                1487.8                 2301.9                 -814.1 uA          -          report
+fs_70_1v89  gm at rail -50 mV (uA/V)                  206.99                 207.00                 -0.00 %            2.0 %      pass
 fs_70_1v89  gm at lock rail (uA/V)                    249.99                 249.98                 +0.00 %            2.0 %      pass
-fs_70_1v89  gm at rail +50 mV (uA/V)                  297.27                 297.28                 -0.00 %            2.0 %      pass
-fs_70_1v89  gm at input CM -30 mV (uA/V)              261.92                 264.60                 -1.01 %            2.0 %      pass
-fs_70_1v89  gm at input CM +30 mV (uA/V)              245.59                 245.16                 +0.18 %            2.0 %      pass
-fs_70_1v89  HD3 i(outp) 0.3 Vpp 5 MHz (dBc)           -75.30                 -75.10                 -0.19 dB           3 dB       pass
-fs_70_1v89  cubic sign: gain change at 0.15 V (%)     +0.047 expansion       +0.019 expansion       same               same sign  pass
-fs_70_1v89  cubic sign: H3 phase re 3x H1 (deg)       +0.9 compression       +6.2 compression       same               same sign  pass
-fs_70_1v89  output CM error, termination (mV)         10.30                  10.14                  +0.16 mV           5.0 mV     pass
-fs_70_1v89  output CM conductance (uS per output)     44.19                  44.19                  +0.0 %             10.0 %     pass
-fs_70_1v89  diff. output conductance gox (uS)         10.34                  10.34                  +0.0 %             10.0 %     pass
-fs_70_1v89  unit current (uA)                         52.246                 52.239                 +0.007 uA          -          report
-fs_70_1v89  gm at 40 MHz (uA/V)                       249.829                249.709                +0.120 uA/V        -          report
-fs_70_1v89  gm phase at 40 MHz (deg)                  -2.755                 -2.899                 +0.144 deg         -          report
-fs_70_1v89  filter passband |H| 1 MHz..fc (max diff)  -                      -                      0.063 dB @1.0M     0.5 dB     pass
-fs_70_1v89  filter fc (MHz)                           40.182                 39.688                 +1.24 %            3 %        pass
-fs_70_1v89  filter HD3 0.3 Vpp 5 MHz (dBc)            -40.32                 -39.24                 -1.08 dB           3 dB       pass
-fs_70_1v89  filter cubic sign: H3 phase (deg)         -12.8 compression      -16.8 compression      same               same sign  pass
-fs_70_1v89  filter DC gain (dB)                       -7.263                 -7.200                 -0.063 dB          -          report
-fs_70_1v89  filter ripple 1 MHz..fc (dB)              0.192                  0.174                  +0.017 dB          -          report
-fs_70_1v89  filter rejection at 80 MHz (dB)           26.051                 25.839                 +0.212 dB          -          report
-fs_70_1v89  filter notch (MHz)                        77.983                 77.268                 +0.715 MHz         -          report
-fs_70_1v89  filter vcm output (V)                     0.7949                 0.7976                 -2.7 mV            -          report
-fs_70_1v89  filter output CM - vcm, op (mV)           0.00                   5.41                   -5.41 mV           -          report
-fs_70_1v89  filter output CM excursion, tran (mV)     2.7                    9.8                    -7.1 mV            -          report
-fs_70_1v89  filter supply current (uA)                1943.7                 3035.6                 -1091.9 uA         -          report
+fs_70_1v89  gm at rail +50 mV (uA/V)                  297.18                 297.18                 -0.00 %            2.0 %      pass
+fs_70_1v89  gm at input CM -30 mV (uA/V)              263.95                 266.75                 -1.05 %            2.0 %      pass
+fs_70_1v89  gm at input CM +30 mV (uA/V)              244.72                 243.58                 +0.46 %            2.0 %      pass
+fs_70_1v89  HD3 i(outp) 0.3 Vpp 5 MHz (dBc)           -60.80                 -60.83                 +0.03 dB           3 dB       pass
+fs_70_1v89  cubic sign: gain change at 0.15 V (%)     +0.445 expansion       +0.431 expansion       same               same sign  pass
+fs_70_1v89  cubic sign: H3 phase re 3x H1 (deg)       -180.0 expansion       +179.9 expansion       same               same sign  pass
+fs_70_1v89  output CM error, termination (mV)         0.02                   0.02                   +0.00 mV           5.0 mV     pass
+fs_70_1v89  output CM conductance (uS per output)     45.93                  45.93                  +0.0 %             10.0 %     pass
+fs_70_1v89  diff. output conductance gox (uS)         10.41                  10.41                  +0.0 %             10.0 %     pass
+fs_70_1v89  unit current (uA)                         51.810                 51.803                 +0.008 uA          -          report
+fs_70_1v89  gm at 40 MHz (uA/V)                       249.821                249.704                +0.117 uA/V        -          report
+fs_70_1v89  gm phase at 40 MHz (deg)                  -2.822                 -2.961                 +0.140 deg         -          report
+fs_70_1v89  filter passband |H| 1 MHz..fc (max diff)  -                      -                      0.122 dB @40.5M    0.5 dB     pass
+fs_70_1v89  filter fc (MHz)                           40.320                 40.760                 -1.08 %            3 %        pass
+fs_70_1v89  filter HD3 0.3 Vpp 5 MHz (dBc)            -40.52                 -40.23                 -0.29 dB           3 dB       pass
+fs_70_1v89  filter cubic sign: H3 phase (deg)         -14.2 compression      -18.2 compression      same               same sign  pass
+fs_70_1v89  filter DC gain (dB)                       -7.271                 -7.214                 -0.057 dB          -          report
+fs_70_1v89  filter ripple 1 MHz..fc (dB)              0.205                  0.240                  -0.035 dB          -          report
+fs_70_1v89  filter rejection at 80 MHz (dB)           25.801                 25.334                 +0.466 dB          -          report
+fs_70_1v89  filter notch (MHz)                        77.983                 78.163                 -0.180 MHz         -          report
+fs_70_1v89  filter vcm output (V)                     0.8187                 0.8121                 +6.6 mV            -          report
+fs_70_1v89  filter output CM - vcm, op (mV)           0.00                   4.74                   -4.74 mV           -          report
+fs_70_1v89  filter output CM excursion, tran (mV)     2.8                    9.4                    -6.6 mV            -          report
+fs_70_1v89  filter supply current (uA)                1954.5                 3053.9                 -1099.4 uA         -          report
 agreement: 0 miss(es)
 ```
 
