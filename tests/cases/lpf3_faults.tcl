@@ -18,7 +18,7 @@ write half_nmos_intL "* PLANTED FAULT (tests/lpf3/test_lpf3.tcl): lpf3_elliptic 
 * Written by tests/cases/lpf3_faults.tcl from the cells." [list \
     [plant $lpf {(?n)^(XiL .*) integrator (nu=)} {\1 integrator_half_nmos \2} 1] \
     [plant [netedit::rename $int integrator integrator_half_nmos] {(?n) gm_unit$} { gm_unit_half_nmos} 2] \
-    [plant [netedit::rename $gmu gm_unit gm_unit_half_nmos] {nfet_03v3_nvt w=16 l=0.6 nf=16} {nfet_03v3_nvt w=8 l=0.6 nf=8} 2]]
+    [plant [netedit::rename $gmu gm_unit gm_unit_half_nmos] {nfet_03v3_nvt w=1 l=0.6 m=16 mult=16} {nfet_03v3_nvt w=1 l=0.6 m=8 mult=8} 2]]
 
 write vcmc_gnd_int1 "* PLANTED FAULT (tests/lpf3/test_lpf3.tcl): lpf3_elliptic with integrator 1's CM control net vcmc
 * (the gates of its cells' CM devices, driven by its cm_fb) shorted to ground: the output CM check
@@ -50,7 +50,7 @@ netedit::write [file join $root tests cases tune_loop_rt_fixed.spice] "* PLANTED
     [plant $tun {(?n)^X(R[pn][1-8]) (\S+) (\S+) vss sky130_fd_pr__res_xhigh_po_0p69 l=5.1$} {\1 \2 \3 16084.5} 16]]
 netedit::write [file join $root tests cases tune_loop_rt_short.spice] "* PLANTED FAULT (tests/tune/test_tune.tcl): tune_loop (same name: it replaces the cell) with the
 * units of its test resistor Rt drawn 4.1 um long instead of 5.1 um: Rt is 20 % low, the loop locks
-* gm 24 % high and needs a higher rail. At ss/0 C/1.71 V, the corner whose lock rail sits 30 mV
+* gm 24 % high and needs a higher rail. At ss/0 C/1.71 V, the corner whose lock rail sits 10 mV
 * under the 1.65 V the pass device leaves, the vl_lock row must fail.
 * Written by tests/cases/lpf3_faults.tcl from the cells." [list \
     [plant $tun {(?n)^(XR[pn][1-8] \S+ \S+ vss sky130_fd_pr__res_xhigh_po_0p69) l=5.1$} {\1 l=4.1} 16]]
