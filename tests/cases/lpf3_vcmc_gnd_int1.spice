@@ -10,7 +10,7 @@ Xpr  vdd vg vlr vss rail_pass
 Xgi  inp inn n1p n1n vcm vg icm1 vdd vss input_gm
 Xi1  n1n n1p nln nlp n1p n1n vcm vg icm2 vdd vss integrator_vcmc_gnd nu=28 wt=3.98
 XiL  n1p n1n outn outp nlp nln vcm vg icm3 vdd vss integrator nu=28 wt=2.23
-Xi3  nlp nln outn outp outp outn vcm vg icm4 vdd vss integrator nu=29 wt=2.07
+Xi3  nlp nln outn outp outp outn vcm vg icm4 vdd vss integrator nu=29 wt=2.06
 * C2: 2 x C2 single-ended, p to p and n to n (unit caps and a trim cap each)
 XC2p  n1p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=10
 XC2n  n1n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=10

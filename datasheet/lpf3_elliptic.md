@@ -16,18 +16,18 @@ Pins: inp inn outp outn vcm vdd vss (vcm is the block's CM ground, an output). E
 | CMRR per output (dB) | 1 MHz | 40 | 40 | 41.02 | 53.29 | 79.98 | PASS 45 |
 | output CM error, unit as termination (mV) |  | 30 | 30 | 0.006 | 0.302 | 1.32 | PASS 45 |
 | filter node CM error (nodes 1, L, 3) (mV) | power-up state | 30 | 30 | 2.77 | 4.06 | 5.48 | PASS 45 |
-| cut-off (ripple-band edge) (MHz) | MOS corners | 40 within 5% | 38..42 | 38.21 | 39.88 | 40.94 | PASS 45 |
-| fc*R*C against tt (MHz) | R/C sections | 40 within 5% | 38..42 | 38.93 | - | 40.43 | PASS 4 |
-| passband ripple (dB) | 1 MHz..fc | 0.5 | 0.5 | 0.096 | 0.121 | 0.240 | PASS 45 |
-| rejection at 80 MHz (dB) |  | 25 | 25 | 25.32 | 27.3 | 28.10 | PASS 45 |
-| PSRR at 1 MHz, nominal devices (dB) | symmetric: a bound | 30 | 30 | 219.9 | 232.2 | 232.6 | PASS 45 |
+| cut-off (ripple-band edge) (MHz) | MOS corners | 40 within 5% | 38..42 | 38.21 | 39.87 | 40.94 | PASS 45 |
+| fc*R*C against tt (MHz) | R/C sections | 40 within 5% | 38..42 | 38.93 | - | 40.42 | PASS 4 |
+| passband ripple (dB) | 1 MHz..fc | 0.5 | 0.5 | 0.096 | 0.122 | 0.240 | PASS 45 |
+| rejection at 80 MHz (dB) |  | 25 | 25 | 25.33 | 27.3 | 28.10 | PASS 45 |
+| PSRR at 1 MHz, nominal devices (dB) | symmetric: a bound | 30 | 30 | 218.4 | 226.8 | 232.4 | PASS 45 |
 | input-referred noise (uVrms) | 1 kHz..40 MHz | 150 | 150 | 468.2 | 515.9 | 586.7 | FAIL at 45 of 45 |
 | area of filter plus bias | no layout yet | 0.03 | 0.03 | not run |  |  | - |
 | passband, behavioural vs transistor (dB) | tt and the extremes | 0.5 | 0.5 | 0.028 | 0.055 | 0.122 | PASS 3 |
 | fc, behavioural vs transistor (%) | tt and the extremes | 3 | 3 | 0.709 | 0.88 | 1.08 | PASS 3 |
 | HD3, behavioural vs transistor (dB) | tt and the extremes | 3 | 3 | 0.270 | 0.27 | 1.48 | PASS 3 |
 | PSRR at 1 MHz under mismatch (dB) | tt_mm, 30 draws | 30 | 30 | 30.90 | 37.61 | - | PASS |
-| fc under mismatch (MHz) | tt_mm, 30 draws, sigma 14.84 | 40 within 5% | 38..42 | 4.88 | 39.20 | 64.04 | FAIL |
+| fc under mismatch (MHz) | tt_mm, 30 draws, sigma 14.84 | 40 within 5% | 38..42 | 4.88 | 39.19 | 64.04 | FAIL |
 | input-referred offset (uV) | tt_mm, sigma 24791.1 | - | - | - | -9253.6 | 60037.9 (worst magnitude) | report |
 | tuning-loop lock rail (V) | tt_mm, sigma 61.02 mV | - | - | - | 1.28 | - | report |
 | node CM per volt of differential output (V/V) | tt_mm, nodes 1, L, 3, 1..20 MHz | - | - | - | 0.256 | 0.913 (largest) | report |
@@ -39,12 +39,12 @@ Pins: inp inn outp outn vcm vdd vss (vcm is the block's CM ground, an output). E
 | figure | min | typ | max |
 |---|---|---|---|
 | passband gain (dB) | -7.48 | -7.22 | -7.07 |
-| -3 dB frequency (MHz) | 50.60 | 51.57 | 52.20 |
+| -3 dB frequency (MHz) | 50.59 | 51.57 | 52.20 |
 | notch (MHz) | 77.62 | 78.34 | 78.70 |
 | filter HD3, 0.3 Vpp at 5 MHz (dBc) | -51.66 | -40.33 | -37.13 |
-| output CM excursion in that run (mV) | 7.53 | 9.30 | 10.12 |
+| output CM excursion in that run (mV) | 7.53 | 9.29 | 10.12 |
 | input noise density at 1 MHz (nV/rtHz) | 70.91 | 78.17 | 88.83 |
-| power-up end: largest p-p over its last 3 us (uV; designer's limit 1 mV) | 3.59e-05 | 0.000153 | 0.0018 |
+| power-up end: largest p-p over its last 3 us (uV; designer's limit 1 mV) | 3.26e-05 | 0.0014 | 0.0018 |
 | power of the block (mW) | 3.94 | 4.85 | 6.24 |
 
 ## View agreement (tcl/agree.tcl, full form)
@@ -68,12 +68,12 @@ tt_27_1v80  unit current (uA)                         46.968                 46.
 tt_27_1v80  gm at 40 MHz (uA/V)                       249.840                249.834                +0.006 uA/V        -          report
 tt_27_1v80  gm phase at 40 MHz (deg)                  -2.534                 -2.521                 -0.014 deg         -          report
 tt_27_1v80  filter passband |H| 1 MHz..fc (max diff)  -                      -                      0.055 dB @1.0M     0.5 dB     pass
-tt_27_1v80  filter fc (MHz)                           40.227                 39.876                 +0.88 %            3 %        pass
+tt_27_1v80  filter fc (MHz)                           40.226                 39.875                 +0.88 %            3 %        pass
 tt_27_1v80  filter HD3 0.3 Vpp 5 MHz (dBc)            -40.63                 -40.36                 -0.27 dB           3 dB       pass
 tt_27_1v80  filter cubic sign: H3 phase (deg)         -22.7 compression      -28.0 compression      same               same sign  pass
 tt_27_1v80  filter DC gain (dB)                       -7.273                 -7.218                 -0.055 dB          -          report
-tt_27_1v80  filter ripple 1 MHz..fc (dB)              0.140                  0.121                  +0.019 dB          -          report
-tt_27_1v80  filter rejection at 80 MHz (dB)           27.036                 27.299                 -0.263 dB          -          report
+tt_27_1v80  filter ripple 1 MHz..fc (dB)              0.140                  0.122                  +0.019 dB          -          report
+tt_27_1v80  filter rejection at 80 MHz (dB)           27.041                 27.304                 -0.263 dB          -          report
 tt_27_1v80  filter notch (MHz)                        78.524                 78.343                 +0.181 MHz         -          report
 tt_27_1v80  filter vcm output (V)                     0.7185                 0.7203                 -1.8 mV            -          report
 tt_27_1v80  filter output CM - vcm, op (mV)           0.00                   4.06                   -4.06 mV           -          report
@@ -94,12 +94,12 @@ ss_0_1v71   unit current (uA)                         42.016                 42.
 ss_0_1v71   gm at 40 MHz (uA/V)                       249.829                249.853                -0.024 uA/V        -          report
 ss_0_1v71   gm phase at 40 MHz (deg)                  -2.524                 -2.469                 -0.055 deg         -          report
 ss_0_1v71   filter passband |H| 1 MHz..fc (max diff)  -                      -                      0.028 dB @1.0M     0.5 dB     pass
-ss_0_1v71   filter fc (MHz)                           41.210                 40.920                 +0.71 %            3 %        pass
-ss_0_1v71   filter HD3 0.3 Vpp 5 MHz (dBc)            -53.27                 -51.80                 -1.48 dB           3 dB       pass
-ss_0_1v71   filter cubic sign: H3 phase (deg)         -37.0 compression      -43.0 compression      same               same sign  pass
+ss_0_1v71   filter fc (MHz)                           41.209                 40.918                 +0.71 %            3 %        pass
+ss_0_1v71   filter HD3 0.3 Vpp 5 MHz (dBc)            -53.27                 -51.79                 -1.48 dB           3 dB       pass
+ss_0_1v71   filter cubic sign: H3 phase (deg)         -37.1 compression      -43.1 compression      same               same sign  pass
 ss_0_1v71   filter DC gain (dB)                       -7.118                 -7.090                 -0.028 dB          -          report
 ss_0_1v71   filter ripple 1 MHz..fc (dB)              0.214                  0.200                  +0.014 dB          -          report
-ss_0_1v71   filter rejection at 80 MHz (dB)           26.797                 26.933                 -0.136 dB          -          report
+ss_0_1v71   filter rejection at 80 MHz (dB)           26.802                 26.938                 -0.136 dB          -          report
 ss_0_1v71   filter notch (MHz)                        78.886                 78.705                 +0.181 MHz         -          report
 ss_0_1v71   filter vcm output (V)                     0.8079                 0.8052                 +2.7 mV            -          report
 ss_0_1v71   filter output CM - vcm, op (mV)           0.00                   2.77                   -2.77 mV           -          report
@@ -120,12 +120,12 @@ fs_70_1v89  unit current (uA)                         51.810                 51.
 fs_70_1v89  gm at 40 MHz (uA/V)                       249.821                249.704                +0.117 uA/V        -          report
 fs_70_1v89  gm phase at 40 MHz (deg)                  -2.822                 -2.961                 +0.140 deg         -          report
 fs_70_1v89  filter passband |H| 1 MHz..fc (max diff)  -                      -                      0.122 dB @40.5M    0.5 dB     pass
-fs_70_1v89  filter fc (MHz)                           40.320                 40.760                 -1.08 %            3 %        pass
+fs_70_1v89  filter fc (MHz)                           40.319                 40.758                 -1.08 %            3 %        pass
 fs_70_1v89  filter HD3 0.3 Vpp 5 MHz (dBc)            -40.52                 -40.23                 -0.29 dB           3 dB       pass
 fs_70_1v89  filter cubic sign: H3 phase (deg)         -14.2 compression      -18.2 compression      same               same sign  pass
 fs_70_1v89  filter DC gain (dB)                       -7.271                 -7.214                 -0.057 dB          -          report
 fs_70_1v89  filter ripple 1 MHz..fc (dB)              0.205                  0.240                  -0.035 dB          -          report
-fs_70_1v89  filter rejection at 80 MHz (dB)           25.801                 25.334                 +0.466 dB          -          report
+fs_70_1v89  filter rejection at 80 MHz (dB)           25.806                 25.340                 +0.466 dB          -          report
 fs_70_1v89  filter notch (MHz)                        77.983                 78.163                 -0.180 MHz         -          report
 fs_70_1v89  filter vcm output (V)                     0.8187                 0.8121                 +6.6 mV            -          report
 fs_70_1v89  filter output CM - vcm, op (mV)           0.00                   4.74                   -4.74 mV           -          report
