@@ -14,14 +14,7 @@ set out [so::outdir [dict get $o out]]
 set flat [file join $out ${cell}_flat.mag]
 # an old flat cell of that name would be read instead of made afresh
 file delete -force $flat
-so::magic $out $cell.flatten "
-crashbackups stop
-drc off
-[so::magic_load [file dirname $mag] $cell]
-flatten ${cell}_flat
-load ${cell}_flat
-save [list [file rootname $flat]]
-"
+so::magic $out $cell.flatten [so::flatten_body [file dirname $mag] $cell $flat]
 if {![file exists $flat]} { so::die "flattening $cell wrote no $flat" }
 set rects [regexp -all -line {^rect } [so::readfile $flat]]
 if {$rects == 0} { so::die "flat cell $flat holds no paint" }

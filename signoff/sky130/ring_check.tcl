@@ -38,12 +38,7 @@ file delete -force $work
 file mkdir $work
 set flat [file join $work ${cell}_flat.mag]
 so::magic $work $cell.ring_flatten "
-crashbackups stop
-drc off
-[so::magic_load [file dirname $mag] $cell]
-flatten ${cell}_flat
-load ${cell}_flat
-save [list [file rootname $flat]]
+[so::flatten_body [file dirname $mag] $cell $flat]
 # um per internal unit and internal units per lambda, to read the file's coordinates
 set f \[open [list [file join $work scale]] w\]
 puts \$f \"\[cif scale out\] \[tech lambda\]\"
@@ -125,16 +120,13 @@ proc components {grid nx ny v} {
     return $out
 }
 
-set report "kind\titem\tllx_um\tlly_um\turx_um\tury_um\tstatus\n"
-# The cell's outer guard ring: a p-tap component that, with only itself as wall, closes around
-# every gate of every kind. Its rectangles leave the p-ring list for the per-device check.
-set outer_found 0
-if {$outer} {
-    set allg {}
-    foreach {kind def} $kinds { lappend allg {*}[rects_of [dict get $def gates]] }
-    set prings [rects_of [dict get $kinds p ring]]
+# Compressed grid over the rectangles of GATES (value 2) and RINGS (value 1, painted last: a tap
+# never overlaps a gate in a sane layout), with a frame of one cell outside. Sets, in the caller,
+# xs ys (cell edges), nx ny, xi yi (edge -> index) and grid (0 empty); cell (i,j) is i*ny+j.
+proc grid_build {gates rings} {
+    upvar 1 xs xs ys ys nx nx ny ny xi xi yi yi grid grid
     set xs {}; set ys {}
-    foreach r [concat $allg $prings] { lassign $r x1 y1 x2 y2; lappend xs $x1 $x2; lappend ys $y1 $y2 }
+    foreach r [concat $gates $rings] { lassign $r x1 y1 x2 y2; lappend xs $x1 $x2; lappend ys $y1 $y2 }
     set xs [lsort -integer -unique $xs]; set ys [lsort -integer -unique $ys]
     set xs [list [expr {[lindex $xs 0] - 1}] {*}$xs [expr {[lindex $xs end] + 1}]]
     set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
@@ -143,7 +135,7 @@ if {$outer} {
     set i 0; foreach x $xs { dict set xi $x $i; incr i }
     set i 0; foreach y $ys { dict set yi $y $i; incr i }
     set grid [lrepeat [expr {$nx * $ny}] 0]
-    foreach {val list} [list 2 $allg 1 $prings] {
+    foreach {val list} [list 2 $gates 1 $rings] {
         foreach r $list {
             lassign $r x1 y1 x2 y2
             for {set a [dict get $xi $x1]} {$a < [dict get $xi $x2]} {incr a} {
@@ -151,9 +143,25 @@ if {$outer} {
             }
         }
     }
+}
+# the frame cells of the grid (the outside)
+proc grid_frame {nx ny} {
     set frame {}
     for {set a 0} {$a < $nx} {incr a} { lappend frame [expr {$a * $ny}] [expr {$a * $ny + $ny - 1}] }
     for {set b 0} {$b < $ny} {incr b} { lappend frame $b [expr {($nx - 1) * $ny + $b}] }
+    return $frame
+}
+
+set report "kind\titem\tllx_um\tlly_um\turx_um\tury_um\tstatus\n"
+# The cell's outer guard ring: a p-tap component that, with only itself as wall, closes around
+# every gate of every kind. Its rectangles leave the p-ring list for the per-device check.
+set outer_found 0
+if {$outer} {
+    set allg {}
+    foreach {kind def} $kinds { lappend allg {*}[rects_of [dict get $def gates]] }
+    set prings [rects_of [dict get $kinds p ring]]
+    grid_build $allg $prings
+    set frame [grid_frame $nx $ny]
     set gcells {}
     for {set k 0} {$k < $nx * $ny} {incr k} { if {[lindex $grid $k] == 2} { lappend gcells $k } }
     foreach rc [components $grid $nx $ny 1] {
@@ -185,31 +193,9 @@ foreach {kind def} $kinds {
     set rings [rects_of [dict get $def ring]]
     dict set per $kind [dict create gates 0 unguarded 0 rings 0]
     if {[llength $gates] == 0} continue
-    # compressed grid: cell (i,j) spans xs(i)..xs(i+1), ys(j)..ys(j+1); a frame of one cell outside
-    set xs {}; set ys {}
-    foreach r [concat $gates $rings] { lassign $r x1 y1 x2 y2; lappend xs $x1 $x2; lappend ys $y1 $y2 }
-    set xs [lsort -integer -unique $xs]; set ys [lsort -integer -unique $ys]
-    set xs [list [expr {[lindex $xs 0] - 1}] {*}$xs [expr {[lindex $xs end] + 1}]]
-    set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
-    set nx [expr {[llength $xs] - 1}]; set ny [expr {[llength $ys] - 1}]
-    set xi [dict create]; set yi [dict create]
-    set i 0; foreach x $xs { dict set xi $x $i; incr i }
-    set i 0; foreach y $ys { dict set yi $y $i; incr i }
-    # 0 empty, 2 gate, 1 ring (ring painted last: a tap never overlaps a gate in a sane layout)
-    set grid [lrepeat [expr {$nx * $ny}] 0]
-    foreach {val list} [list 2 $gates 1 $rings] {
-        foreach r $list {
-            lassign $r x1 y1 x2 y2
-            for {set a [dict get $xi $x1]} {$a < [dict get $xi $x2]} {incr a} {
-                for {set b [dict get $yi $y1]} {$b < [dict get $yi $y2]} {incr b} { lset grid [expr {$a * $ny + $b}] $val }
-            }
-        }
-    }
+    grid_build $gates $rings
     set gregions [components $grid $nx $ny 2]
-    # the outside: every frame cell
-    set frame {}
-    for {set a 0} {$a < $nx} {incr a} { lappend frame [expr {$a * $ny}] [expr {$a * $ny + $ny - 1}] }
-    for {set b 0} {$b < $ny} {incr b} { lappend frame $b [expr {($nx - 1) * $ny + $b}] }
+    set frame [grid_frame $nx $ny]
     set seen [flood $grid $nx $ny {1} $frame 0 [expr {$nx - 1}] 0 [expr {$ny - 1}]]
     set ng 0; set nu 0
     foreach g $gregions {

@@ -130,3 +130,14 @@ if {!\[string equal \[cellname list self\] [list $cell]\]} { error \"cell $cell 
 select top cell
 expand"
 }
+
+# Magic Tcl that flattens CELL (from MAGDIR) into the file FLAT (a .mag path): the flat copy that
+# the parasitic extraction and the ring check read.
+proc so::flatten_body {magdir cell flat} {
+    return "crashbackups stop
+drc off
+[so::magic_load $magdir $cell]
+flatten ${cell}_flat
+load ${cell}_flat
+save [list [file rootname $flat]]"
+}
