@@ -50,3 +50,10 @@ that export alone each core_probe run took 288..407 s of its recipe here, and ea
 `make` from this commit's tree (build/ partly filled by the sizing and R/C runs), `taskset` on six
 cores: exit 0 in 30.1 min. The datasheet and the committed Verilog-A parameters it regenerated are
 byte-identical to the committed ones: the runner's new route gives the same figures.
+
+## After the layout spine (issue 14)
+`bash .ci/run` on a clean clone of d70bb2e^ (the sign-off code of issue 14, before the report and
+review commits) under `taskset -c 0,1`, with an empty HOME: green in **12.8 min (769 s)**, 329 passed, 0 failed,
+4 known open, 270 ngspice runs. The new groups (recipe time, prerequisites included): pex_sim 325 s
+(the extracted unit at the three CI corners, 48 ngspice runs), signoff_gates 14 s, signoff_gm_unit
+9.5 s, layout_faults 7.8 s, pex_checker 0.8 s. Every Magic and netgen step takes 0.05..1.9 s.
