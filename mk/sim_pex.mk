@@ -21,21 +21,12 @@ PEX_TCL     := tcl/check_pex.tcl tcl/check_spec.tcl
 
 .PHONY: pex-sim pex-sim-ci pex-standin test-pex_sim test-pex_checker pex_force
 
-# This file is read before sim.mk (mk/*.mk in name order), so sim.mk's sim_rules cannot be called
-# here: the same two rules, with sim.mk's lists taken at the second expansion ($$$$ below).
-.SECONDEXPANSION:
-define pex_rules
-$(1)/%/gm_lock.tsv: $$$$(SIM_LOCKDEP) $(PEX_OK)
-	@tclsh tcl/corner.tcl $$* $$(@D) -stage lock $(2) -gmcell $$(PEX_NETLIST)
-$(1)/%/bench.stamp: $(1)/%/gm_lock.tsv $(1)/$$$$(SIM_TYP)/gm_lock.tsv $$$$(SIM_DEPS) $(PEX_OK)
-	@tclsh tcl/corner.tcl $$* $$(@D) -stage rest -fixedrail $(1)/$$(SIM_TYP)/gm_lock.tsv $(2) -gmcell $$(PEX_NETLIST)
-	@touch $$@
-endef
-$(eval $(call pex_rules,$(PEX_DIR),))
-$(eval $(call pex_rules,$(PEX_SHORT),-short))
+# sim.mk's corner rules with the extracted cell (this file is read after sim.mk: mk/*.mk in name order)
+$(eval $(call sim_rules,$(PEX_DIR),-gmcell $(PEX_NETLIST),$(PEX_OK)))
+$(eval $(call sim_rules,$(PEX_SHORT),-short -gmcell $(PEX_NETLIST),$(PEX_OK)))
 
 # runs every time (cheap), rewrites the stamp only when the netlist, its path or its census changed
-$(PEX_OK): $$(PEX_NETLIST) tcl/pex_netlist.tcl cells/sky130/gm_unit.spice pex_force
+$(PEX_OK): $(PEX_NETLIST) tcl/pex_netlist.tcl cells/sky130/gm_unit.spice pex_force
 	@tclsh tcl/pex_netlist.tcl $(PEX_NETLIST) $@
 pex_force: ;
 
@@ -57,13 +48,13 @@ pex-sim:
 # the extraction's rule exists: a missing netlist is a failure, not a skip); the side-by-side
 # checker's gate edges on synthetic figures (no simulation).
 TEST_GROUPS += pex_sim pex_checker
-test-pex_sim: $$(call sim_targets,$(PEX_SHORT),$$(SIM_CI)) $$(call sim_targets,$$(SIM_SHORT),$$(SIM_CI)) $$(SIM_SPEC) $(PEX_TCL)
+test-pex_sim: $(call sim_targets,$(PEX_SHORT),$(SIM_CI)) $(call sim_targets,$(SIM_SHORT),$(SIM_CI)) $(SIM_SPEC) $(PEX_TCL)
 	$(call run_test,pex_sim,tclsh tests/pex/test_pex_ci.tcl $(SIM_SHORT) $(PEX_SHORT) "$(SIM_CI)" $(PEX_NETLIST))
-test-pex_checker: $$(SIM_SPEC) $(PEX_TCL) tests/pex/test_pex_checker.tcl tests/cases/pex_figs_good.tsv tests/cases/pex_gate_edges.tsv
+test-pex_checker: $(SIM_SPEC) $(PEX_TCL) tests/pex/test_pex_checker.tcl tests/cases/pex_figs_good.tsv tests/cases/pex_gate_edges.tsv
 	$(call run_test,pex_checker,tclsh tests/pex/test_pex_checker.tcl)
 
 # main-job report part: both views at every corner side by side (failing rows are shown; the file
 # must exist)
-$(PEX_DIR)/pex_report.md: $$(call sim_targets,$(PEX_DIR),$$(SIM_CORNERS)) $$(call sim_targets,$$(SIM_DIR),$$(SIM_CORNERS)) $(PEX_TCL)
+$(PEX_DIR)/pex_report.md: $(call sim_targets,$(PEX_DIR),$(SIM_CORNERS)) $(call sim_targets,$(SIM_DIR),$(SIM_CORNERS)) $(PEX_TCL)
 	@$(PEX_CHECK) -sch $(SIM_DIR) -pex $(PEX_DIR) -corners all -md $@ > /dev/null || true
 	@test -s $@ || { echo "ERROR: $@ not written"; exit 1; }

@@ -57,7 +57,7 @@ case in `tests/cases/` (rewritten by `make study-cases`) and held against a live
 | `make sim CORNER=tt_27_1v80` | transconductor benches (gm_unit + cm_replica) at one corner (section_temp_supply) | - |
 | `make corners` / `make check-corners` | all 45 corners in parallel, then the spec check: `build/sky130/spec_report.md` | `sim_ci`: the CI corners; `sim_fault`: two planted cells there |
 | `make sim-ci` / `make corners-outside` | the CI corners (short form); -40 and 85 C, reported only | `sim_ci` / - |
-| `make pex-sim-ci` / `make pex-sim` | the extracted gm_unit (`PEX_NETLIST`, default `build/signoff/sky130/gm_unit/gm_unit_pex.spice`) in the unit benches at its own lock rail, held against the spec beside the schematic (margin lost per row and corner): CI corners short form, `build/sky130_pex_short/pex_report.md` / all corners, `build/sky130_pex/pex_report.md`; `make pex-standin` writes a stand-in netlist (not an extraction) to develop against | `pex_sim` (fails until the extraction exists) / -; `pex_checker`: the checker's gate edges |
+| `make pex-sim-ci` / `make pex-sim` | the extracted gm_unit (`PEX_NETLIST`, default `build/signoff/sky130/gm_unit/gm_unit_pex.spice`) in the unit benches at its own lock rail, held against the spec beside the schematic (margin lost per row and corner): CI corners short form, `build/sky130_pex_short/pex_report.md` / all corners, `build/sky130_pex/pex_report.md`; `make pex-standin` writes a stand-in netlist (not an extraction) to develop against | `pex_sim`: the CI corners, each extracted row beside the schematic; `pex_checker`: the checker's gate edges |
 | `make ibias` | current reference ibias_ref: DC, start-up, PSRR at all corners: `build/analysis/ibias.md` | `ibias`: the CI corners and the planted cell |
 | `make vcm-gen` | device-level CM ground (vcm_gen) against the ideal bench finder at every corner | `vcm_gen`: the CI corners and the planted cell |
 | `make tune` / `make tune-short` | tuning loop (tune_loop + rail_pass on ibias_ref, a served rail): lock, power-up, loop gain, PSRR at all corners and gm*R at the R/C sections: `build/sky130_tune/tune_report.txt` | `tune`: tune-short and four planted cells |
@@ -71,7 +71,6 @@ case in `tests/cases/` (rewritten by `make study-cases`) and held against a live
 | `make layout-update` / `make layout-png` | redraw the committed leaf cells / `reports/gm_unit_layout.png` (KLayout) | - |
 | `make layout-faults` | the five planted-fault copies of gm_unit (spacing cut, vcmc-gnd short, vl opened, input NMOS 20 % wide, outer ring left out) | `layout_faults`: each fails its named check |
 | `make drc lvs ring pex` / `make signoff` | drc(full) of gm_half, every ring cell and gm_unit (0 boxes); LVS against `cells/sky130/gm_unit.spice`; guard rings; flat R+C and C-only extraction: `build/signoff/sky130/gm_unit/` | `signoff_gm_unit` (each step run afresh); `signoff_gates` (every gate just past and just inside its limit on tiny drawn cells) |
-| `make pex-sim-ci` / `make pex-sim` | the extracted gm_unit in the unit benches at the CI corners / all 45, held against the spec beside the schematic with the margin each row lost: `build/sky130_pex{_short,}/pex_report.md` | `pex_sim` (CI corners), `pex_checker` (its gate edges) |
 | `make study-lock` | design study, not sign-off: tuning-lock accuracy under mismatch for variants of the test voltage, the replica count and a faster cm_fb (30-draw MC + power-up at the CI corners), and diagnosis copies that hold vbp, the rails or the CM controls still in AC (MC only): `build/study/lock/study_lock.md` | - |
 | `make study-half-nmos` | design study: the half-width input NMOS fault in every unit and integrator at the CI corners, which row sees it: `build/study/half_nmos/study_half_nmos.md` | - |
 | `make test` | all test groups in parallel (short forms, `SHORT=1`); then each group's time and ngspice runs, and "N passed, N failed" | - |
