@@ -7,7 +7,7 @@
 # Each Magic step is its own process (layout/sky130/draw.tcl).
 LAY_SRC    := layout/sky130
 LAY_DIR    := $(BUILD)/layout/sky130
-LAY_LIB    := $(wildcard $(LAY_SRC)/lib/*.tcl) $(LAY_SRC)/draw.tcl
+LAY_LIB    := $(wildcard $(LAY_SRC)/lib/*.tcl) $(LAY_SRC)/draw.tcl signoff/sky130/lib/devcount.tcl
 LAY_SCH    := cells/sky130/gm_unit.spice
 LAY_LEAVES := $(wildcard $(LAY_SRC)/*.mag) $(LAY_SRC)/gm_half.geom
 LAY_DRAW   := tclsh $(LAY_SRC)/draw.tcl

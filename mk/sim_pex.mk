@@ -46,12 +46,13 @@ pex-sim:
 
 # CI: the extracted cell at the CI corners held against the spec beside the schematic (fails until
 # the extraction's rule exists: a missing netlist is a failure, not a skip); the side-by-side
-# checker's gate edges on synthetic figures (no simulation).
+# checker's gate edges on synthetic figures and the netlist admission's planted faults (no simulation).
 TEST_GROUPS += pex_sim pex_checker
 test-pex_sim: $(call sim_targets,$(PEX_SHORT),$(SIM_CI)) $(call sim_targets,$(SIM_SHORT),$(SIM_CI)) $(SIM_SPEC) $(PEX_TCL)
 	$(call run_test,pex_sim,tclsh tests/pex/test_pex_ci.tcl $(SIM_SHORT) $(PEX_SHORT) "$(SIM_CI)" $(PEX_NETLIST))
-test-pex_checker: $(SIM_SPEC) $(PEX_TCL) tests/pex/test_pex_checker.tcl tests/cases/pex_figs_good.tsv tests/cases/pex_gate_edges.tsv
-	$(call run_test,pex_checker,tclsh tests/pex/test_pex_checker.tcl)
+test-pex_checker: $(SIM_SPEC) $(PEX_TCL) tests/pex/test_pex_checker.tcl tests/cases/pex_figs_good.tsv tests/cases/pex_gate_edges.tsv \
+                  tests/pex/test_pex_netlist.tcl tcl/pex_netlist.tcl tcl/pex_standin.tcl cells/sky130/gm_unit.spice
+	$(call run_test,pex_checker,rc=0; for t in test_pex_checker test_pex_netlist; do tclsh tests/pex/$$t.tcl || rc=1; done; exit $$rc)
 
 # main-job report part: both views at every corner side by side (failing rows are shown; the file
 # must exist)

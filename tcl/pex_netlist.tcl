@@ -17,49 +17,36 @@ lassign $argv net stamp
 if {$stamp eq ""} { die "usage: pex_netlist.tcl NETLIST STAMP" }
 if {![file readable $net]} { die "extracted netlist $net not readable (make the extraction, or PEX_NETLIST=FILE)" }
 
-# SPICE cards of FILE, lower case, continuation lines joined, comments dropped
-proc cards {file} {
-    set f [open $file]; set t [string tolower [read $f]]; close $f
-    set out {}
-    foreach l [split $t \n] {
-        set l [string trim $l]
-        if {$l eq "" || [string index $l 0] eq "*"} { continue }
-        if {[string index $l 0] eq "+"} { lset out end "[lindex $out end] [string range $l 1 end]"; continue }
-        lappend out $l
-    }
-    return $out
-}
+# the sign-off's netlist reader (continuations, comments, .include; lower case)
+source [file join $root signoff sky130 lib devcount.tcl]
 # {pins widths counts} of subckt gm_unit in FILE; widths: "model l=L" -> sum(w*m)
 proc census {file} {
-    set in 0; set pins {}; set nsub 0; set wsum [dict create]; set n [dict create x 0 r 0 c 0]
-    foreach l [cards $file] {
+    set pins {}; set nsub 0; set in 0; set wsum [dict create]; set n [dict create x 0 r 0 c 0]
+    foreach l [dev::lines $file] {
         set t0 [lindex $l 0]
         if {$t0 eq ".subckt" && [lindex $l 1] eq "gm_unit"} { incr nsub; set pins [lrange $l 2 end]; set in 1; continue }
         if {$t0 eq ".ends"} { set in 0; continue }
-        if {!$in} {
-            if {$t0 ne ".end"} { die "$file: '$l' outside subckt gm_unit (a flattened extraction is that subckt alone)" }
-            continue
-        }
-        switch -glob -- $t0 {
-            r* - c* { dict incr n [string index $t0 0] }
-            x* {
-                set p [dict create m 1]; set pos {}
-                foreach t $l { if {[regexp {^([a-z]+)=(.*)$} $t -> k v]} { dict set p $k $v } else { lappend pos $t } }
-                set model [lindex $pos end]
-                if {![string match sky130_fd_pr__* $model]} { die "$file: '$l': not a kit device" }
-                foreach k {w l m} {
-                    if {![dict exists $p $k] || ![string is double -strict [dict get $p $k]]} {
-                        die "$file: '$l': $k missing or not a plain number (the kit lib's scale=1u takes um without suffix)"
-                    }
-                }
-                dict incr n x
-                set key "$model l=[format %.4g [dict get $p l]]"
-                dict set wsum $key [expr {([dict exists $wsum $key] ? [dict get $wsum $key] : 0) + [dict get $p w]*[dict get $p m]}]
-            }
-            default { die "$file: '$l' inside gm_unit: only kit devices, R and C belong in an extracted cell" }
-        }
+        if {!$in && $t0 ne ".end"} { die "$file: '$l' outside subckt gm_unit (a flattened extraction is that subckt alone)" }
     }
     if {$nsub != 1} { die "$file: $nsub subckt gm_unit definitions (expected one)" }
+    foreach e [dict get [dev::parse $file] gm_unit] {
+        lassign $e kind target p inst
+        if {$kind eq "O"} {
+            if {$target ni {r c}} { die "$file: $inst inside gm_unit: only kit devices, R and C belong in an extracted cell" }
+            dict incr n $target
+            continue
+        }
+        if {![string match sky130_fd_pr__* $target]} { die "$file: $inst: '$target' is not a kit device" }
+        dict set p m [expr {[dict exists $p m] ? [dict get $p m] : 1}]
+        foreach k {w l m} {
+            if {![dict exists $p $k] || ![string is double -strict [dict get $p $k]]} {
+                die "$file: $inst: $k missing or not a plain number (the kit lib's scale=1u takes um without suffix)"
+            }
+        }
+        dict incr n x
+        set key "$target l=[format %.4g [dict get $p l]]"
+        dict set wsum $key [expr {([dict exists $wsum $key] ? [dict get $wsum $key] : 0) + [dict get $p w]*[dict get $p m]}]
+    }
     return [list $pins $wsum $n]
 }
 lassign [census [file join $root cells sky130 gm_unit.spice]] spins swsum

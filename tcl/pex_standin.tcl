@@ -31,10 +31,11 @@ foreach l [split [netedit::body gm_unit] \n] {
         if {[regexp {^\.subckt} $l]} { lappend lines $l }
         continue
     }
-    set p [dict create nf 1]
+    set p [dict create nf 1 m 1]
     foreach t [lrange $l 6 end] { lassign [split $t =] a v; dict set p $a $v }
     lassign $l name d g s b model
-    set n [dict get $p nf]; set w [expr {[dict get $p w] / double($n)}]
+    # gates: nf fingers of w/nf (nf form) or m gates of w (the per-gate form of the cells)
+    set n [expr {[dict get $p nf] * [dict get $p m]}]; set w [expr {[dict get $p w] / double([dict get $p nf])}]
     set ad [format %.4g [expr {$strip*$w}]]; set pd [format %.4g [expr {$strip > 0 ? $w + 2*$strip : 0}]]
     for {set i 0} {$i < $n} {incr i} {
         # series segments from the net to the finger's own drain/source node (finger side last)

@@ -52,7 +52,7 @@ set regions {
 
 # finger count and kind of one row
 proc row_size {dev name share} {
-    set d [dict get $dev $name]
+    set d [dict get $dev [string tolower $name]]
     set nf [dict get $d fingers]
     switch -- $share {
         all    { set n $nf }
@@ -78,7 +78,7 @@ proc row_size {dev name share} {
 # planted faults drawn in the half: a size, a short (the others edit the tiling, gm_unit.tcl)
 if {$fault eq "nmos_wide"} {
     # input NMOS 20 % wider in the layout only
-    foreach n {XM2 XM6} { dict set dev $n fw [expr {[dict get $dev $n fw] * 1.2}] }
+    foreach n {xm2 xm6} { dict set dev $n fw [expr {[dict get $dev $n fw] * 1.2}] }
 }
 
 load gm_half -silent
