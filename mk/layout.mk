@@ -1,6 +1,6 @@
 # Stage (issue 14): layout on SKY130, drawn in Magic Tcl (layout/sky130/).
 #   make layout         the leaf cells redrawn and checked against the committed .mag, gm_unit tiled
-#                       from the committed leaves, its GDS and bounding box (build/layout/sky130/)
+#                       from the committed leaves, its GDS (build/layout/sky130/)
 #   make layout-update  redraw the committed leaf cells (layout/sky130/*.mag, gm_half.geom)
 #   make layout-png     reports/gm_unit_layout.png (KLayout)
 #   make layout-faults  the planted-fault copies of gm_unit (build/layout/sky130/fault_<name>/)
@@ -34,7 +34,7 @@ layout-leaf-check: $(LAY_DIR)/draw/gm_half.mag
 layout-update: $(LAY_DIR)/draw/gm_half.mag
 	@tclsh $(LAY_SRC)/leaf_check.tcl -update $(LAY_SRC) $(LAY_DIR)/draw
 
-# gm_unit tiled from the committed leaves (run-time copies in build/), then its GDS and bbox
+# gm_unit tiled from the committed leaves (run-time copies in build/), then its GDS
 $(LAY_DIR)/gm_unit/gm_unit.mag: $(LAY_LEAVES) $(LAY_SRC)/gm_unit.tcl $(LAY_LIB) | layout-leaf-check
 	@rm -rf $(@D); mkdir -p $(@D); cp $(LAY_LEAVES) $(@D)/
 	@$(LAY_DRAW) $(LAY_SRC)/gm_unit.tcl $(@D) -in $(@D)

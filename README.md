@@ -67,7 +67,7 @@ case in `tests/cases/` (rewritten by `make study-cases`) and held against a live
 | `make lpf3` | the filter block at all 45 corners + the R/C sections (power-up, which must end still; then AC, HD3, PSRR, noise, in-situ gm), 30 Monte Carlo draws (tt_mm): `build/sky130_lpf3/lpf3_report.md` | `lpf3`: lpf3-short and the planted faults |
 | `make lpf3-short` / `make lpf3-mc` | the CI corners (short form) with 8 draws; the Monte Carlo alone | `lpf3` / - |
 | `make datasheet` | `datasheet/lpf3_elliptic.md` and its plots from the runs above | - |
-| `make layout` | gm_half redrawn and held against the committed .mag (`layout-leaf-check`), gm_unit tiled, its GDS and bounding box: `build/layout/sky130/gm_unit/` | `signoff_gm_unit` |
+| `make layout` | gm_half redrawn and held against the committed .mag (`layout-leaf-check`), gm_unit tiled, its GDS: `build/layout/sky130/gm_unit/` (the area is read from the GDS by KLayout) | `signoff_gm_unit` |
 | `make layout-update` / `make layout-png` | redraw the committed leaf cells / `reports/gm_unit_layout.png` (KLayout) | - |
 | `make layout-faults` | the five planted-fault copies of gm_unit (spacing cut, vcmc-gnd short, vl opened, input NMOS 20 % wide, outer ring left out) | `layout_faults`: each fails its named check |
 | `make drc lvs ring pex` / `make signoff` | drc(full) of gm_half, every ring cell and gm_unit (0 boxes); LVS against `cells/sky130/gm_unit.spice`; guard rings; flat R+C and C-only extraction: `build/signoff/sky130/gm_unit/` | `signoff_gm_unit` (each step run afresh); `signoff_gates` (every gate just past and just inside its limit on tiny drawn cells) |
