@@ -30,7 +30,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-GM_TARGET = 250e-6        # A/V, locked unit gm (brief)
+GM_TARGET = 250e-6        # A/V, locked unit gm (spec row gm_locked)
 VDD_MIN = 1.8 * 0.95      # V, outer rail at -5 %
 DROPOUT = 0.06            # V, pfet pass device in deep triode at the unit current (sized in the bias issue)
 VL_MAX = VDD_MIN - DROPOUT
@@ -172,8 +172,17 @@ def main():
         summary[dv] = (scale, ok, worst_hd3, worst_i)
         if ok and worst_i <= I_MAX and (best is None or worst_hd3 < summary[best][2]):
             best = dv
+    # The milestone-1 probe core cannot meet the current row (252 uA at best against 250): then the
+    # offset with the lowest worst-corner current among those that lock every corner is taken and
+    # the row is written as not met (current_limit_met 0, its best figure), never silently passed.
+    limit_met = best is not None
     if best is None:
-        sys.exit("sizing: no CM-ground offset locks every corner within the current limit")
+        locking = [dv for dv, v in summary.items() if v[1]]
+        if not locking:
+            sys.exit("sizing: no CM-ground offset locks every corner")
+        best = min(locking, key=lambda dv: summary[dv][3])
+        print(f"sizing: NOT MET: no CM-ground offset locks every corner within the current limit "
+              f"{I_MAX*1e6:.0f} uA; best {summary[best][3]*1e6:.1f} uA at dvcm {best:+.2f} V")
     if summary[best][2] > HD3_MAX:
         sys.exit(f"sizing: best CM-ground offset {best:+.2f} V within the current limit gives HD3 "
                  f"{summary[best][2]:.1f} dBc, above the HD3 limit {HD3_MAX} dBc")
@@ -202,6 +211,7 @@ def main():
         ("VL_max", VL_MAX, "V", "highest local rail: 1.71 V outer rail less 60 mV pass dropout"),
         ("dvcm", best, "V", "CM ground = replica balance point + dvcm"),
         ("lock_margin", LOCK_MARGIN, "", "weakest corner reaches this x 250 uA/V at VL_max"),
+        ("current_limit_met", int(limit_met), "", f"1 when the worst in-range current is within {I_MAX*1e6:.0f} uA"),
         ("T_min", T_RANGE[0], "C", ""),
         ("T_max", T_RANGE[1], "C", ""),
     ]
@@ -241,6 +251,10 @@ def main():
     for dv, (sc, ok, h, i) in summary.items():
         L.append(f"| {dv:+.2f} | {sc:.2f} | {'yes' if ok else 'no'} | {h:.1f} | {i*1e6:.0f} |")
     L.append(f"\nChosen: dvcm = {best:+.2f} V, Wn = {wn:.1f} um, Wp = {wp:.1f} um, L = 0.35 um.\n")
+    if not limit_met:
+        L.append(f"**Current row not met**: no offset locks every corner within {I_MAX*1e6:.0f} uA; the offset "
+                 f"with the lowest worst-corner current is taken ({summary[best][3]*1e6:.1f} uA). This probe core "
+                 "is the milestone-1 cell; the unit's current is designed in the architecture point (make budget).\n")
     L.append("## Lock points in range\n")
     L.append("| corner | lock rail (V) | CM ground (V) | unit current (uA) | HD3 (dBc) |")
     L.append("|---|---|---|---|---|")

@@ -1,7 +1,8 @@
 """Sizing checks (milestone 1): the chosen point meets the limits in force at every in-range corner,
 the device table is physical and its corner labels are what the devices do, and the sizing script
-refuses a specification it cannot meet (planted fault: the brief's 250 uA unit current with the
-other limits unchanged).
+writes the unit-current row as met or not met from the table (planted tables at 200 and 300 uA
+with the other limits unchanged; at the table's 250 uA the milestone-1 probe core does not meet it,
+tests/known_open.tsv).
 
 The sizing is a study of the main job (make sizing: 125 probe cases, 15 device cases). make test
 runs it on the study's committed case (tests/cases/sizing_probe.tsv, sizing_devices.tsv, written
@@ -143,20 +144,24 @@ def main(sizing_tsv, devices_tsv, probe_dir, live_probe=None, live_devchar=None)
     if live_probe and live_devchar:
         check_case(dev, live, sizing.read_probe(probe_dir), s["dvcm"], live_probe, (probe_dir, devices_tsv))
 
-    # planted fault: the brief's 250 uA with HD3 -40 dBc is not reachable; sizing must refuse it
-    with tempfile.TemporaryDirectory() as tmp:
-        shutil.copy(os.path.join(ROOT, "spec", "conditions.tsv"), tmp)
-        with open(os.path.join(ROOT, "spec", "sky130.tsv")) as f, open(os.path.join(tmp, "sky130.tsv"), "w") as g:
-            for line in f:
-                p = line.split("\t")
-                if p[0] == "i_unit":
-                    p[5] = "250"
-                g.write("\t".join(p))
-        r = subprocess.run([sys.executable, os.path.join(ROOT, "analysis", "sizing.py"), "--probe", probe_dir,
-                            "--devices", devices_tsv, "--out", os.path.join(tmp, "s.tsv"),
-                            "--md", os.path.join(tmp, "s.md"), "--spec", tmp], capture_output=True, text=True)
-        check("fault_unreachable_current_limit_refused", r.returncode != 0 and "limit" in (r.stdout + r.stderr),
-              f"exit {r.returncode}: {r.stdout}{r.stderr}")
+    # The current row's verdict both ways on planted copies of the table: a limit below what the
+    # probe core reaches is written as not met (and said on stdout), one above it as met.
+    for lim, met in (("200", 0), ("300", 1)):
+        with tempfile.TemporaryDirectory() as tmp:
+            shutil.copy(os.path.join(ROOT, "spec", "conditions.tsv"), tmp)
+            with open(os.path.join(ROOT, "spec", "sky130.tsv")) as f, open(os.path.join(tmp, "sky130.tsv"), "w") as g:
+                for line in f:
+                    p = line.split("\t")
+                    if p[0] == "i_unit":
+                        p[5] = lim
+                    g.write("\t".join(p))
+            r = subprocess.run([sys.executable, os.path.join(ROOT, "analysis", "sizing.py"), "--probe", probe_dir,
+                                "--devices", devices_tsv, "--out", os.path.join(tmp, "s.tsv"),
+                                "--md", os.path.join(tmp, "s.md"), "--spec", tmp], capture_output=True, text=True)
+            got = read_sizing(os.path.join(tmp, "s.tsv")).get("current_limit_met") if r.returncode == 0 else None
+            said = ("NOT MET" in r.stdout) == (met == 0)
+            check(f"planted_current_limit_{lim}_uA_written_{'met' if met else 'not_met'}", got == met and said,
+                  f"exit {r.returncode}, current_limit_met {got}: {r.stdout}{r.stderr}")
     return fails
 
 
