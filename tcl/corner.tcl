@@ -8,12 +8,13 @@
 #   stage all  : both
 #   stage validate : only check the corner name and options
 # -short: the CI form (coarser lock search, coarser AC and transient steps).
-# -gmcell FILE: a different gm_unit netlist (the planted-fault tests).
+# -gmcell FILE: a different gm_unit netlist (the planted-fault tests); -cmcell FILE its cm_replica;
+#   -env FILE the bench environment (gm_env.inc) of a resized variant (tcl/budget/unit_cells.tcl).
 # -lockfrom DIR: no rail search; the cell runs at the vl_lock of DIR/<corner>/gm_lock.tsv (the good
 #   cell's lock at the same corner).
 #   In the filter the tuning loop locks its replica cell and every cell on a rail takes that
 #   rail, so a faulty cell is measured at the good cell's lock rail, not at its own.
-# usage: corner.tcl CORNER OUTDIR ?-stage lock|rest|all|validate? ?-short? ?-gmcell F? ?-cmcell F? ?-fixedrail V|F? ?-lockfrom DIR?
+# usage: corner.tcl CORNER OUTDIR ?-stage lock|rest|all|validate? ?-short? ?-gmcell F? ?-cmcell F? ?-env F? ?-fixedrail V|F? ?-lockfrom DIR?
 source [file join [file dirname [info script]] lib spice.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {[llength $argv] < 2} {
@@ -22,13 +23,14 @@ if {[llength $argv] < 2} {
 lassign $argv corner outdir
 lassign [spice::parse_corner $corner] sec temp vsup
 set opt [dict create -stage all -short 0 -gmcell [file join $root cells sky130 gm_unit.spice] \
-             -cmcell [file join $root cells sky130 cm_replica.spice] -fixedrail "" -lockfrom ""]
+             -cmcell [file join $root cells sky130 cm_replica.spice] \
+             -env [file join $root benches sky130 gm_env.inc] -fixedrail "" -lockfrom ""]
 set rest [lrange $argv 2 end]
 while {[llength $rest]} {
     set rest [lassign $rest k]
     switch -- $k {
         -short { dict set opt -short 1 }
-        -stage - -gmcell - -cmcell - -fixedrail - -lockfrom {
+        -stage - -gmcell - -cmcell - -env - -fixedrail - -lockfrom {
             if {![llength $rest]} { spice::die "option $k needs a value" }
             set rest [lassign $rest v]; dict set opt $k $v
         }
@@ -39,7 +41,7 @@ set stage [dict get $opt -stage]
 if {$stage ni {lock rest all validate}} { spice::die "stage '$stage' is not lock, rest, all or validate" }
 # validate: the corner name and options parse (make sim checks CORNER before it builds anything)
 if {$stage eq "validate"} { exit 0 }
-foreach k {-gmcell -cmcell} {
+foreach k {-gmcell -cmcell -env} {
     set f [file normalize [dict get $opt $k]]
     if {![file readable $f]} { spice::die "$k netlist $f not readable" }
     dict set opt $k $f
@@ -49,7 +51,7 @@ file mkdir $outdir
 set outdir [file normalize $outdir]
 set benchdir [file join $root benches sky130]
 set common [dict create SECTION $sec TEMP $temp VSUP $vsup GMCELL [dict get $opt -gmcell] \
-                CMCELL [dict get $opt -cmcell] ENV [file join $benchdir gm_env.inc]]
+                CMCELL [dict get $opt -cmcell] ENV [dict get $opt -env]]
 
 # one bench of this corner (tcl/lib/spice.tcl spice::bench)
 proc bench {name subs expected} {

@@ -5,26 +5,44 @@
 # replica is one such cell against a 39 mV test voltage; every ladder unit is another).
 # Writes OUTDIR/gm_mc.tsv (run ios_uA gm_uA_V vos_mV vcmg_V) and OUTDIR/gm_mc_summary.tsv ("name value"),
 # with the slope of gm against the rail at tt (nominal devices, lock rail +-20 mV).
-# usage: gm_mc.tcl OUTDIR LOCKTSV ?-runs N? ?-seed S?
+# -gmcell/-cmcell/-env FILE: a variant's gm_unit, cm_replica and bench environment (gm_env.inc, the
+#   CM-ground finder), e.g. one written by tcl/budget/unit_cells.tcl; default the committed cells and
+#   benches/sky130/gm_env.inc. LOCKTSV is then the variant's own lock (tcl/corner.tcl -stage lock
+#   with the same three files).
+# usage: gm_mc.tcl OUTDIR LOCKTSV ?-runs N? ?-seed S? ?-gmcell F? ?-cmcell F? ?-env F?
 source [file join [file dirname [info script]] lib spice.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 lassign $argv outdir locktsv
-if {$outdir eq "" || $locktsv eq ""} { spice::die "usage: gm_mc.tcl OUTDIR LOCKTSV ?-runs N? ?-seed S?" }
-set opt [dict create -runs 30 -seed 4242]
+if {$outdir eq "" || $locktsv eq "" || [llength $argv] % 2 != 0} {
+    spice::die "usage: gm_mc.tcl OUTDIR LOCKTSV ?-runs N? ?-seed S? ?-gmcell F? ?-cmcell F? ?-env F?"
+}
+set opt [dict create -runs 30 -seed 4242 -gmcell [file join $root cells sky130 gm_unit.spice] \
+             -cmcell [file join $root cells sky130 cm_replica.spice] -env [file join $root benches sky130 gm_env.inc]]
 foreach {k v} [lrange $argv 2 end] {
-    if {![dict exists $opt $k] || ![string is integer -strict $v] || $v < 2} { spice::die "bad option '$k $v'" }
+    if {![dict exists $opt $k]} { spice::die "bad option '$k $v'" }
+    if {$k in {-runs -seed}} {
+        if {![string is integer -strict $v] || $v < 2} { spice::die "bad option '$k $v'" }
+    } else {
+        set v [file normalize $v]
+        if {![file readable $v]} { spice::die "$k netlist $v not readable" }
+    }
     dict set opt $k $v
 }
 set nrun [dict get $opt -runs]
 set lock [spice::read_results $locktsv {vl_lock}]
 file mkdir $outdir; set outdir [file normalize $outdir]
-set cells [file join $root cells sky130]
+# the bench steers the finder's amplifier to the typical CM ground by a nodeset; an environment
+# that carries its own start point for it (a variant's finder, tcl/budget/unit_cells.tcl fset)
+# gives the bench that one
+set f [open [dict get $opt -env]]; set envtext [read $f]; close $f
+set vbal0 0.71
+regexp -line {^\.nodeset v\(vbal\)=([0-9.]+)$} $envtext -> vbal0
+set cellsubs [dict create GMCELL [dict get $opt -gmcell] CMCELL [dict get $opt -cmcell] ENV [dict get $opt -env] VBAL0 $vbal0]
 set rows [file join $outdir gm_mc_runs.txt]; file delete -force $rows
 set deck [file join $outdir gm_mc.spice]
-spice::render [file join $root benches sky130 gm_mc.spice] [dict create SECTION tt_mm TEMP 27 VSUP 1.80 \
-    VRAIL [format %.5f [dict get $lock vl_lock]] GMCELL [file join $cells gm_unit.spice] \
-    CMCELL [file join $cells cm_replica.spice] ENV [file join $root benches sky130 gm_env.inc] \
-    OUT $rows SEED [dict get $opt -seed] NRUN $nrun] $deck
+spice::render [file join $root benches sky130 gm_mc.spice] [dict merge $cellsubs [dict create SECTION tt_mm \
+    TEMP 27 VSUP 1.80 VRAIL [format %.5f [dict get $lock vl_lock]] \
+    OUT $rows SEED [dict get $opt -seed] NRUN $nrun]] $deck
 spice::run $deck
 set f [open $rows]; set lines [lrange [split [string trim [read $f]] \n] 1 end]; close $f
 if {[llength $lines] != $nrun} { spice::die "gm_mc: [llength $lines] draws written, $nrun expected" }
@@ -57,10 +75,9 @@ set g {}
 foreach dv {-0.020 0.020} tag {lo hi} {
     set o [file join $outdir gm_slope_$tag.txt]; file delete -force $o
     set d [file join $outdir gm_slope_$tag.spice]
-    spice::render [file join $root benches sky130 gm_mc.spice] [dict create SECTION tt TEMP 27 VSUP 1.80 \
-        VRAIL [format %.5f [expr {[dict get $lock vl_lock] + $dv}]] GMCELL [file join $cells gm_unit.spice] \
-        CMCELL [file join $cells cm_replica.spice] ENV [file join $root benches sky130 gm_env.inc] \
-        OUT $o SEED 1 NRUN 1] $d
+    spice::render [file join $root benches sky130 gm_mc.spice] [dict merge $cellsubs [dict create SECTION tt \
+        TEMP 27 VSUP 1.80 VRAIL [format %.5f [expr {[dict get $lock vl_lock] + $dv}]] \
+        OUT $o SEED 1 NRUN 1]] $d
     spice::run $d
     set fh [open $o]; set l [lindex [split [string trim [read $fh]] \n] 1]; close $fh
     if {[llength $l] != 5 || ![spice::finite [lindex $l 2]]} { spice::die "gm_mc: bad slope line '$l' in $o" }

@@ -12,7 +12,8 @@
 * branches are off and their diode voltages equal; one draw in 30 landed there, so vbal is steered
 * to the typical CM ground by a nodeset (a starting point only: the draw's own solution is found).
 * Writes one line per draw to @OUT@: run ios gm vos vcmg
-* Substituted: @SECTION@ @TEMP@ @VSUP@ @VRAIL@ @GMCELL@ @CMCELL@ @ENV@ @OUT@ @SEED@ @NRUN@
+* Substituted: @SECTION@ @TEMP@ @VSUP@ @VRAIL@ @GMCELL@ @CMCELL@ @ENV@ @OUT@ @SEED@ @NRUN@ @VBAL0@ (the
+* finder's start point, 0.71 V unless the environment names its own)
 .lib "@PDKLIB@" @SECTION@
 .temp @TEMP@
 .param vrail=@VRAIL@ vsup=@VSUP@ ibias=10u
@@ -25,7 +26,7 @@ En inn vcmg id 0 -0.5
 Xdut inp inn outp outn vcmc vbs vlu vddu 0 gm_unit
 Vop outp cmo 0
 Von outn cmo 0
-.nodeset v(vbal)=0.71
+.nodeset v(vbal)=@VBAL0@
 .control
 setseed @SEED@
 echo "run ios gm vos vcmg" > @OUT@

@@ -18,7 +18,7 @@ proc result {name ok why} {
 set scan [list tclsh [file join $root tests runners scan_ngspice.tcl]]
 
 # --- the repository: every file a driver can live in, but the runner itself and the planted cases
-set files [glob -nocomplain Makefile .ci/run mk/*.mk tests/lib/* tcl/*.tcl tcl/lib/*.tcl analysis/*.py \
+set files [glob -nocomplain Makefile .ci/run mk/*.mk tests/lib/* tcl/*.tcl tcl/*/*.tcl analysis/*.py \
                tests/*.tcl tests/*/*.tcl tests/*/*.py]
 set files [lsearch -all -inline -not -regexp $files {^(tcl/lib/spice\.tcl|tests/cases/)}]
 set rc [catch {exec {*}$scan {*}$files} out]
