@@ -23,7 +23,7 @@ naming it. Everything generated goes to `build/` (git-ignored).
 | stage | folder | what |
 |---|---|---|
 | spec | `spec/` | `sky130.tsv` (every row of the brief, brief figure beside the limit in force, reason for each revision), `conditions.tsv` (supply, temperature, corners, fc definition) — fixed at milestone 1 |
-| analysis | `analysis/` | thesis re-derivation (`thesis_dc.py`, `thesis_ac.py`), SKY130 sizing (`sizing.py`), elliptic prototype and gm-C map (`elliptic.py`), R/C spread and trim (`rc_spread.py`) |
+| analysis | `analysis/` | thesis re-derivation (`thesis_dc.py`, `thesis_ac.py`), SKY130 sizing (`sizing.py`), elliptic prototype and gm-C map (`elliptic.py`), R/C spread and trim (`rc_spread.py`); the architecture budget (`budget_*.py`: kit coefficients, the ladder's noise formula, wiring and area of a dense floorplan, the ladder's mismatch yield, the unit's gm spread by device, the chosen point `budget_point.tsv` predicted row by row by `budget_point.py`) |
 | benches | `benches/sky130/` | ngspice decks with `.control`/`.meas`: device fits, core probe, MIM density, R/C spread, the unit (`gm_*`), the tuning loop (`tune_*`), the filter block (`lpf3_*`: power-up, node admittance, PSRR, noise, Monte Carlo) |
 | view benches | `benches/behav/` | decks shared by the Verilog-A and the transistor views (`lpf3_ac`, `lpf3_hd3` also give the filter's spec figures) |
 | drivers | `tcl/` | tclsh scripts that fill, run and read the decks (`tcl/lib/spice.tcl`, the one ngspice runner, fails loudly; `tcl/run_deck.tcl` runs one self-contained deck); `tcl/study_*.tcl` design studies on cell variants written by command (`tcl/lib/netedit.tcl`) into build/ |
@@ -71,6 +71,7 @@ case in `tests/cases/` (rewritten by `make study-cases`) and held against a live
 | `make layout-update` / `make layout-png` | redraw the committed leaf cells / `reports/gm_unit_layout.png` (KLayout) | - |
 | `make layout-faults` | the five planted-fault copies of gm_unit (spacing cut, vcmc-gnd short, vl opened, input NMOS 20 % wide, outer ring left out) | `layout_faults`: each fails its named check |
 | `make drc lvs ring pex` / `make signoff` | drc(full) of gm_half, every ring cell and gm_unit (0 boxes); LVS against `cells/sky130/gm_unit.spice`; guard rings; flat R+C and C-only extraction: `build/signoff/sky130/gm_unit/` | `signoff_gm_unit` (each step run afresh); `signoff_gates` (every gate just past and just inside its limit on tiny drawn cells) |
+| `make budget` | the architecture point (`reports/budget.md`): `budget-kit` (pair mismatch Avt/Abeta, channel noise, flicker corner, MIM density), `budget-noise` (the ladder's noise formula checked on the transistor ladder at G = 1 and 4), `budget-floorplan` (wiring model from test structures held against the unit's extraction, dense floorplan sketch, block area), `budget-mismatch` (the ladder's sensitivities and 99 % yield budget), `budget-point` (the point of `analysis/budget_point.tsv` at transistor level at its corners, 30 Monte Carlo draws, the sources' bias node under mismatch, the lock rail and current outside the range; every row predicted): `build/budget/budget.md` | `budget_kit`, `budget_noise`, `budget_floorplan`, `budget_mismatch`, `budget_point`: each on its committed case plus a live short run |
 | `make study-lock` | design study, not sign-off: tuning-lock accuracy under mismatch for variants of the test voltage, the replica count and a faster cm_fb (30-draw MC + power-up at the CI corners), and diagnosis copies that hold vbp, the rails or the CM controls still in AC (MC only): `build/study/lock/study_lock.md` | - |
 | `make study-half-nmos` | design study: the half-width input NMOS fault in every unit and integrator at the CI corners, which row sees it: `build/study/half_nmos/study_half_nmos.md` | - |
 | `make test` | all test groups in parallel (short forms, `SHORT=1`); then each group's time and ngspice runs, and "N passed, N failed" | - |
