@@ -2,7 +2,7 @@
 # in flow order; recursive (=) and second expansion because the later stages' fragments (sim.mk,
 # ibias.mk, tune.mk) define their parts' names after this file is read
 REPORT_PARTS = $(BUILD)/analysis/thesis_check.md $(BUILD)/analysis/sizing.md \
-               $(BUILD)/analysis/elliptic.md $(LOSSY_MD) $(BUILD)/analysis/rc_spread.md \
+               $(BUILD)/analysis/elliptic.md $(LOSSY_MD) $(BUILD)/analysis/rc_spread.md $(BUDGET)/budget.md \
                $(SIM_DIR)/spec_report.md $(IBIAS_MD) $(TUNE_DIR)/tune_report.md \
                $(CAP_PLAN) $(LPF3_DIR)/lpf3_report.md $(VA_AGREE_TXT)
 
