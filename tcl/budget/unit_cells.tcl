@@ -15,10 +15,13 @@
 #            sense: the sources track the input common mode through two CM-sense half branches
 #              (each a scaled copy of the cell's half: SA with both input gates on inp, SB with
 #              both on inn), whose NMOS diodes feed MPd through SAc/SBc. I_SA + I_SB =
-#              I0(vic + vid/2) + I0(vic - vid/2) holds no first-order vid at all, and a mismatch
-#              eps between SA and SB leaks only eps*dI0/dVcm*vid/2, zero at the CM ground (where
-#              dI0/dVcm = 0): vbp carries no differential signal, even under mismatch. M4c/M8c
-#              leave the NMOS-diode nodes v2/v4 (faster).
+#              I0(vic + vid/2) + I0(vic - vid/2) holds no first-order vid nominally, and a
+#              mismatch eps between SA and SB leaks eps*dI0/dVcm*vid/2: zero only on the bottom
+#              of I0's valley in the CM (see fstep). Under mismatch each cell sits off its own
+#              valley by millivolts, where the valley is steep, so vbp does carry differential
+#              signal: 66.7 mV/V rms over 30 draws for the point of analysis/budget_point.tsv
+#              against 34.5 for the committed cell (reports/budget.md). M4c/M8c leave the
+#              NMOS-diode nodes v2/v4 (faster).
 #            ctl: the sense branches as in sense mode, and the CM control acts on vbp instead of
 #              on NMOS sinks at the outputs: XNct (gate vcmc) sinks from vbp, XPdl (gate vbs, a
 #              small fixed current) sources into it, so the loop moves every tracking source up
@@ -27,8 +30,10 @@
 #              becomes the bias of XPdl. The replica takes the same output structure (NPo on its
 #              own diode vbr fed by two sense half branches as the cell's, XNctr, XPdlr), its loop amplifier's
 #              inputs swapped (vcmc now lowers the sources as it rises)
-#            replica: the whole source on the replica's static bias vbs (no tracking: the
-#              output CM then follows K*dI0/dVcm of the input CM; CMRR 17..23 dB)  cell
+#            replica: the whole source on the replica's static bias vbs (no tracking: no
+#              signal on the sources' bias, but the output CM follows K*dI0/dVcm of the input CM:
+#              CMRR 49 dB with the CM ground on the valley's bottom, 30 dB 1 mV off, 21 dB
+#              3 mV off, at tt; reports/budget.md)                                   cell
 #   spm snm sdm  sense mode: gates of the sense branches' PMOS (diode and input), native, NMOS
 #              diode                                                                pm/4 nm/4 dm/4
 #   scm mpd  sense mode: gates of SAc/SBc (each) and of MPd (0.25 I0 a gate)      sdm 8*scm/dm
@@ -75,8 +80,9 @@
 #              x = vcn - Vgs(cascode) tracks the NMOS threshold and I0 over process and
 #              temperature (both diodes and cascode move together; what is left is
 #              n kT/q ln(density ratios), 0.2..0.25 V below v2 here). The replica has its own
-#              copy XPcr/XNcr.. on vcnr. Measured (build/budget/explore/casc/casc_sweep.md):
-#              the output conductance per output falls from 16..20 uS to 6..9 uS   0
+#              copy XPcr/XNcr.. on vcnr. With it the short mirrors' own output conductance
+#              (m4o_gds 37..64 uS at L 0.18, against 12..16 at L 0.35) is hidden from the
+#              outputs                                                                 0
 #   ncl ncw  L and finger width of the cascodes (um)                                0.18 dw
 #   cpl      L of the bias PMOS XPcb/XPcr (W 1.5 um, one gate on vbs)               6
 #   cdw cdl cdm cds  the bias diodes: finger width, L, gates, how many stacked        0.42 1 1 1
