@@ -10,7 +10,7 @@ Pins: inp inn outp outn vcm vdd vss (vcm is the block's CM ground, an output). E
 | locked gm, filter units in situ (uA/V) | ga1 ga3 gb1 gb3 of the block, the unit furthest from 250 | 250 within 5% | 237.5..262.5 | 248.8 | 249.1 | 250.4 | PASS 45 |
 | gm*R against tt (%) | R/C sections ll hh hl lh | gm tracks 1/R | -5..5 | -0.151 | - | 0.244 | PASS 4 |
 | untuned gm (uA/V) | tt lock rail held fixed | reported beside locked gm | report | 39.49 | 250.0 | 745.3 | report 45 |
-| unit current (local + outer rail) (uA) |  | 250 | 300 | 200.6 | 233.9 | 286.5 | PASS 45 |
+| unit current (local + outer rail) (uA) |  | 250 | 250 | 200.6 | 233.9 | 286.5 | FAIL at 15 of 45 |
 | gm -3 dB frequency (GHz) |  | 1 | 1 | 1.12 | 1.17 | 1.24 | PASS 45 |
 | HD3 of the unit's output current (dBc) | 0.3 Vpp, 5 MHz | -40 | -40 | -60.83 | -45.91 | -43.84 | PASS 45 |
 | CMRR per output (dB) | 1 MHz | 40 | 40 | 41.02 | 53.29 | 79.98 | PASS 45 |
