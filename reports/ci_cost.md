@@ -57,3 +57,11 @@ review commits) under `taskset -c 0,1`, with an empty HOME: green in **12.8 min 
 4 known open, 270 ngspice runs. The new groups (recipe time, prerequisites included): pex_sim 325 s
 (the extracted unit at the three CI corners, 48 ngspice runs), signoff_gates 14 s, signoff_gm_unit
 9.5 s, layout_faults 7.8 s, pex_checker 0.8 s. Every Magic and netgen step takes 0.05..1.9 s.
+
+## After the architecture budget (issue 24)
+`bash .ci/run` on a clean clone of the commit that regenerated the datasheet (the budget, the
+restored 250 uA limit) under `taskset -c 0,1`: green in **23.0 min (1381 s)**, 467 passed, 0 failed, 10 known
+open. The six budget groups (recipe time, prerequisites included): budget_point 169 s (the point's
+unit at tt in its short form, every bench, 18 ngspice runs; the case through budget_point.py with the
+short yield), budget_unit_mc 48 s, budget_noise 38 s (one transistor ladder at G = 4), budget_mismatch
+26 s, budget_kit 17 s, budget_floorplan 4 s. On eight cores the same run took 5.6 min.
