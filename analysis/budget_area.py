@@ -59,12 +59,7 @@ def read_cells(cdir):
     for fn in sorted(os.listdir(cdir)):
         if not fn.endswith(".spice"):
             continue
-        lines = []
-        for raw in open(os.path.join(cdir, fn)).read().splitlines():
-            if raw.startswith("+") and lines:
-                lines[-1] += " " + raw[1:]
-            else:
-                lines.append(raw)
+        lines = bf.spice_lines(open(os.path.join(cdir, fn)).read())
         cur = None
         for line in lines:
             t = line.split()

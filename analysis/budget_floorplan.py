@@ -80,16 +80,21 @@ def die(msg):
 # ---------------------------------------------------------------------------------------------
 # netlist
 # ---------------------------------------------------------------------------------------------
-def read_netlist(path):
-    """Devices of the cell (the subckt named as the file, else the first): name, kind, model,
-    d g s b, finger width fw, l, fingers (nf x m), in um."""
-    text = open(path).read()
+def spice_lines(text):
+    """A netlist's lines with the '+' continuation lines joined to the line they continue."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
+    return lines
+
+
+def read_netlist(path):
+    """Devices of the cell (the subckt named as the file, else the first): name, kind, model,
+    d g s b, finger width fw, l, fingers (nf x m), in um."""
+    lines = spice_lines(open(path).read())
     stem = os.path.splitext(os.path.basename(path))[0].lower()
     cells = collections.OrderedDict()
     cur = None
