@@ -107,6 +107,9 @@ def main(case, work, live=None):
           f"{rows['i_unit']['pred']} against {i_max}")
     check("i_unit_verdict_from_the_table", rows["i_unit"]["met"] == str(int(i_max <= bp.limit(spec, "i_unit"))),
           f"met {rows['i_unit']['met']}, {i_max} against {bp.limit(spec, 'i_unit')}")
+    # the extraction calibration: a lumped wiring model is optimistic against the extracted layout
+    # (today's cell: 0.730 against 0.709 GHz), so the factor lies below 1, and not far below
+    check("wiring_calibration_below_one", 0.9 <= bp.CAL_WIRED < 1.0, f"CAL_WIRED {bp.CAL_WIRED}")
     f_min = min(f["f3db_wired"] for f in u.values()) * bp.CAL_WIRED
     check("gm_f3db_is_the_worst_wired_corner", abs(rows["gm_f3db"]["pred"] - f_min) < 1e-4,
           f"{rows['gm_f3db']['pred']} against {f_min}")
